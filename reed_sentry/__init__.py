@@ -1,0 +1,1 @@
+"""Measurement, trim and datasheet code of the reed-sentry supply supervisor."""
