@@ -5,13 +5,15 @@ SEED ?= 7
 CORNERS := tt slow_cold fast_hot
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists check-env check-corner block clean
+.PHONY: all netlists cosim check-env check-corner block sim trim signoff test datasheet \
+	ramps layout lvs pex clean
 
-all: netlists
+all: netlists cosim
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -31,9 +33,40 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/netlist
 build/netlist:
 	mkdir -p $@
 
+# trim_sar for d_cosim: vlnggen wants one .v file, named after the library it builds
+cosim: build/cosim/trim_sar_cosim.so
+
+build/cosim/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cat $^ > build/cosim/trim_sar_cosim.v
+	cd build/cosim && ngspice -b $(VLNGGEN) trim_sar_cosim.v > vlnggen.log 2>&1
+	@test -f $@ || { tail -20 build/cosim/vlnggen.log >&2; echo "vlnggen made no $@" >&2; exit 1; }
+
 # design bench of one block: make block DECK=benches/blocks/bandgap_temp.sp CORNER=tt
 block: netlists check-corner
 	$(PYTHON) -m reed_sentry.blocksim $(DECK) --corner $(CORNER)
+
+# whole macro on transistors at one corner, with a plot of its waveforms
+sim: all check-corner
+	signoff sim signoff/reed_sentry.toml sim --corner $(CORNER)
+	$(PYTHON) -m reed_sentry.plots sim build/signoff/reed_sentry.sim.sim/spec/sim/$(CORNER)/sim.txt \
+	  build/plots/sim_$(CORNER).png
+
+# production trim of one die: make trim CORNER=tt SEED=7
+trim: all check-corner
+	$(PYTHON) -m reed_sentry.trim --corner $(CORNER) --seed $(SEED)
+
+# every configuration in signoff/, whole
+signoff: all
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config; done
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff
+
+datasheet ramps layout lvs pex:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
 	rm -rf build

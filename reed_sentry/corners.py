@@ -16,15 +16,16 @@ def corner(name):
     return CORNERS[name]
 
 
-def header(name, models_dir):
+def header(name, models_dir, mismatch=False):
     """Model and parameter lines of one corner, as a deck header."""
     c = corner(name)
+    suffix = "_mismatch" if mismatch else ""
     lines = [f"* corner {name}"]
-    lines += [f".lib {models_dir}/cornerMOSlv.lib {c['mos']}",
-              f".lib {models_dir}/cornerMOShv.lib {c['mos']}",
-              f".lib {models_dir}/cornerRES.lib {c['res']}",
-              f".lib {models_dir}/cornerCAP.lib {c['cap']}",
-              f".lib {models_dir}/cornerHBT.lib {c['hbt']}",
+    lines += [f".lib {models_dir}/cornerMOSlv.lib {c['mos']}{suffix}",
+              f".lib {models_dir}/cornerMOShv.lib {c['mos']}{suffix}",
+              f".lib {models_dir}/cornerRES.lib {c['res']}{suffix}",
+              f".lib {models_dir}/cornerCAP.lib {c['cap']}{suffix}",
+              f".lib {models_dir}/cornerHBT.lib {c['hbt']}{suffix}",
               f".lib {models_dir}/cornerDIO.lib {c['dio']}",
               f".temp {c['temp']}",
               f".param vdd={c['vdd']} dvdd={c['dvdd']}"]

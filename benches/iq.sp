@@ -1,0 +1,29 @@
+reed-sentry supply currents, active and in power-down, from a transient
+.include $ROOT/spice/trim_sar.spice
+.include $ROOT/spice/reed_sentry.spice
+.include $ROOT/benches/macro_fixture.spi
+.model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
+
+vavdd avdd 0 pwl(0 0 10u {vdd})
+vdvdd dvdd 0 {dvdd}
+vpd pd 0 pwl(0 0 150u 0 150.01u {dvdd})
+vtm tm 0 0
+vtclk tclk 0 0
+vtrim4 trim4 0 {dvdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
++ macro_fixture
+
+.control
+set num_threads=1
+save v(rstn) i(vavdd) i(vdvdd)
+tran 0.1u 300u 0 0.5u
+set wr_singlescale
+set wr_vecnames
+wrdata iq.txt v(rstn) i(vavdd) i(vdvdd)
+.endc
+.end

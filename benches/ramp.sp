@@ -1,0 +1,29 @@
+reed-sentry 100 us AVDD33 ramp from 0 V, then a slow fall through the falling threshold
+.include $ROOT/spice/trim_sar.spice
+.include $ROOT/spice/reed_sentry.spice
+.include $ROOT/benches/macro_fixture.spi
+.model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
+
+vavdd avdd 0 pwl(0 0 100u {vdd} 160u {vdd} 170u 3.0 370u 2.8)
+vdvdd dvdd 0 {dvdd}
+vpd pd 0 0
+vtm tm 0 0
+vtclk tclk 0 0
+vtrim4 trim4 0 {dvdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
++ macro_fixture
+
+.control
+set num_threads=1
+save v(xf.avdd33) v(rstn) v(xf.xdut.cmp33)
+tran 0.1u 370u 0 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata ramp.txt v(xf.avdd33) v(rstn) v(xf.xdut.cmp33)
+.endc
+.end

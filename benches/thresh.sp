@@ -1,0 +1,29 @@
+reed-sentry thresholds and hysteresis at TRIM = 10000: slow ramps of both rails
+.include $ROOT/spice/trim_sar.spice
+.include $ROOT/spice/reed_sentry.spice
+.include $ROOT/benches/macro_fixture.spi
+.model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
+
+vavdd avdd 0 pwl(0 0 20u 3.05 60u 3.05 310u 2.8 560u 3.05)
+vdvdd dvdd 0 pwl(0 1.1 560u 1.1 760u 1.0 960u 1.1)
+vpd pd 0 0
+vtm tm 0 0
+vtclk tclk 0 0
+vtrim4 trim4 0 {dvdd}
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
+xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
++ macro_fixture
+
+.control
+set num_threads=1
+save v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)
+tran 0.1u 960u 0 0.2u
+set wr_singlescale
+set wr_vecnames
+wrdata thresh.txt v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)
+.endc
+.end

@@ -1,0 +1,59 @@
+"""Thresholds, delays, settling times and currents from bench waveforms."""
+
+import numpy as np
+
+from reed_sentry.waves import first_crossing, mean_between
+
+
+def trip_level(time, rail, decision, edge, start=0.0, supply=None):
+    """Rail voltage at which a logic decision first switches after start.
+
+    decision is a logic signal swinging between 0 and supply (default: the
+    rail itself, as for a comparator on AVDD33); it switches where it crosses
+    half of its supply. edge is the decision's edge, 'rise' or 'fall'.
+    """
+    supply = rail if supply is None else supply
+    at = first_crossing(time, np.asarray(decision) - 0.5 * np.asarray(supply), 0.0, edge, after=start)
+    if at is None:
+        raise ValueError(f"decision has no {edge} after {start}")
+    return float(np.interp(at, time, rail)), at
+
+
+def settle_time(time, signal, start, tolerance, final=None):
+    """Time from start until signal stays within tolerance (relative) of its final value.
+
+    final defaults to the last sample. Returns 0 when it never leaves the band.
+    """
+    time = np.asarray(time)
+    signal = np.asarray(signal)
+    final = float(signal[-1]) if final is None else final
+    if final == 0:
+        raise ValueError("final value is zero, so a relative band has no width")
+    window = time >= start
+    if not window.any():
+        raise ValueError(f"no samples after {start}")
+    outside = np.abs(signal[window] - final) > tolerance * abs(final)
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    times = time[window]
+    if last + 1 >= times.size:
+        raise ValueError("signal is still outside its band at the end of the record")
+    return float(times[last + 1] - start)
+
+
+def delay(time, signal, level, edge, start):
+    """Time from start to the first crossing of level on edge."""
+    at = first_crossing(time, signal, level, edge, after=start)
+    if at is None:
+        raise ValueError(f"no {edge} through {level} after {start}")
+    return at - start
+
+
+def average_current(time, current, start, stop):
+    """Mean current drawn from a source between start and stop.
+
+    ngspice gives a source's branch current flowing into its positive node,
+    so the current drawn from it is the negative of that.
+    """
+    return -mean_between(time, current, start, stop)

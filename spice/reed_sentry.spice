@@ -1,0 +1,46 @@
+* reed-sentry top level: leaf cells and kit logic cells only
+
+.subckt reed_sentry AVDD33 DVDD12 VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM TCLK
++ TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 RSTn BOD33 BOD12
+
+* core-domain controls up to AVDD33
+xupd AVDD33 DVDD12 VSS PD pd33 pdb33 level_up
+xutm AVDD33 DVDD12 VSS TM tm33 tmb33 level_up
+xuc4 AVDD33 DVDD12 VSS code4 c33_4 cb33_4 level_up
+xuc3 AVDD33 DVDD12 VSS code3 c33_3 cb33_3 level_up
+xuc2 AVDD33 DVDD12 VSS code2 c33_2 cb33_2 level_up
+xuc1 AVDD33 DVDD12 VSS code1 c33_1 cb33_1 level_up
+xuc0 AVDD33 DVDD12 VSS code0 c33_0 cb33_0 level_up
+
+* reference
+xbias AVDD33 VSS pd33 pdb33 vbp vbn bias
+xbg AVDD33 VSS pd33 pdb33 vbp vbg bandgap
+xladder AVDD33 VSS vbg c33_0 c33_1 c33_2 c33_3 c33_4 cb33_0 cb33_1 cb33_2 cb33_3 cb33_4 vref
++ trim_ladder
+
+* rail sensing
+xdiv33 AVDD33 VSS pd33 tapf33 tapr33 divider_avdd
+xdiv12 DVDD12 VSS pdb33 tapf12 tapr12 divider_dvdd
+xcmp33 AVDD33 VSS vbp vbn tapf33 tapr33 vref tm33 hold33 cmp33 comparator
+xcmp12 AVDD33 VSS vbp vbn tapf12 tapr12 vref tm33 hold12 cmp12 comparator
+
+* start-up and deglitch
+xclamp AVDD33 VSS pd33 por power_on_clamp
+xdg33 AVDD33 VSS vbp vbn cmp33 por hold33 ready33 good33 deglitch
+xdg12 AVDD33 VSS vbp vbn cmp12 por hold12 ready12 good12 deglitch
+
+* down to DVDD12
+xdgood33 AVDD33 DVDD12 VSS good33 good33_c level_down
+xdgood12 AVDD33 DVDD12 VSS good12 good12_c level_down
+xdready AVDD33 DVDD12 VSS ready33 ready_c level_down
+
+* outputs
+xpdn pdn PD DVDD12 VSS sg13g2_inv_1
+xrst RSTn good33_c good12_c ready_c pdn DVDD12 VSS sg13g2_and4_1
+xbod33 BOD33 good33_c pdn DVDD12 VSS sg13g2_nand2_1
+xbod12 BOD12 good12_c pdn DVDD12 VSS sg13g2_nand2_1
+
+* trim search
+xsar DVDD12 VSS TCLK TM PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
++ code4 code3 code2 code1 code0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 trim_sar
+.ends
