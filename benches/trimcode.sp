@@ -23,7 +23,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 .control
 set num_threads=1
 save v(xf.xdut.vref) v(xf.xdut.vbg) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 0.1u 680u 0 0.5u
+tran 0.1u 680u 0 1u
 set wr_singlescale
 set wr_vecnames
 wrdata trimcode.txt v(xf.xdut.vref) v(xf.xdut.vbg) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

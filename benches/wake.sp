@@ -34,7 +34,7 @@ xmprobe ibias_top xf.xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 300u 0 0.2u
+tran 0.1u 300u 0 1u
 meas tran tfall when v(xf.xdut.cmp33)=1.45 fall=1 from=60u
 meas tran vth find v(xf.avdd33) at=tfall
 let level1 = vth - 0.1
@@ -46,7 +46,7 @@ alterparam low2=$&level2
 alterparam inside=$&level3
 reset
 save v(xf.avdd33) v(pd) v(rstn) i(vibias) v(xf.xdut.vbg)
-tran 0.05u 560u 0 0.1u
+tran 0.1u 560u 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) i(vibias) v(xf.xdut.vbg)

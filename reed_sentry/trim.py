@@ -64,7 +64,7 @@ set wr_vecnames
 * search at 27 C
 option temp=27
 save v(xf.avdd33) v(bod33) v(tm) v(tclk) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
-tran 0.1u 130u 0 0.2u
+tran 0.1u 130u 0 1u
 wrdata search.txt v(xf.avdd33) v(bod33) v(tm) v(tclk) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
 meas tran tc4 find v(tc4) at={code_read}
 meas tran tc3 find v(tc3) at={code_read}
@@ -93,17 +93,17 @@ alterparam t_end=230u
 reset
 option temp=27
 save v(xf.avdd33) v(xf.xdut.cmp33) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 0.1u 230u 0 0.2u
+tran 0.1u 230u 0 1u
 wrdata fall27.txt v(xf.avdd33) v(xf.xdut.cmp33) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 reset
 option temp=0
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 230u 0 0.2u
+tran 0.1u 230u 0 1u
 wrdata fall0.txt v(xf.avdd33) v(xf.xdut.cmp33)
 reset
 option temp=85
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 230u 0 0.2u
+tran 0.1u 230u 0 1u
 wrdata fall85.txt v(xf.avdd33) v(xf.xdut.cmp33)
 
 * DVDD12 thresholds at the corner temperature
@@ -117,7 +117,7 @@ alterparam td_rise=460u
 reset
 option temp={temp}
 save v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp12)
-tran 0.1u 460u 0 0.2u
+tran 0.1u 460u 0 1u
 wrdata dvdd.txt v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp12)
 
 * untrimmed AVDD33 threshold at the corner temperature
@@ -133,7 +133,7 @@ alterparam t0=0
 reset
 option temp={temp}
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 310u 0 0.2u
+tran 0.1u 310u 0 1u
 wrdata untrimmed.txt v(xf.avdd33) v(xf.xdut.cmp33)
 .endc
 .end

@@ -258,7 +258,8 @@ C {lab_pin.sym} 1420 -130 0 0 {name=l73 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 1420 -70 0 0 {name=l74 sig_type=std_logic lab=gain_source}
 C {lab_pin.sym} 1380 -100 0 0 {name=l75 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1420 -100 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {twice the load device, so it sinks 0.5 uA at the mirror voltage: no systematic offset} 1520 -120 0 0 0.2 0.2 {}
+T {2u/2u: a small gate on stage1 keeps the decision fast. Its threshold error is divided
+by the first-stage gain, so it need not match the load mirror} 1520 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1900 -400 0 0 {name=MPB
 l=2u
 w=1u
@@ -296,18 +297,58 @@ C {lab_pin.sym} 1420 20 0 0 {name=l85 sig_type=std_logic lab=gain_source}
 C {lab_pin.sym} 1420 80 0 0 {name=l86 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 50 0 0 {name=l87 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1420 50 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {footer: 40 times the NMOS unit, a few mV in operation. With VBN at VSS in power-down it
-stacks with MGAIN, so the leakage of MLK2 wins and stage2 rests high} 1520 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 150 0 0 {name=MLK2
+T {footer: 20 times the NMOS unit, a few mV in operation. With VBN at VSS in power-down it
+cuts the MGAIN path, so nothing fights the HOLD pull-up} 1520 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1900 450 0 0 {name=MPHB
 l=0.5u
-w=4u
+w=1u
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1720 120 0 0 {name=l89 sig_type=std_logic lab=AVDD33}
-C {lab_pin.sym} 1720 180 0 0 {name=l90 sig_type=std_logic lab=stage2}
-C {lab_pin.sym} 1680 150 0 0 {name=l91 sig_type=std_logic lab=AVDD33}
-C {lab_pin.sym} 1720 150 0 0 {name=l92 sig_type=std_logic lab=AVDD33}
-T {off-state leaker: holds stage2 high in power-down, so OUT rests low and the buffer draws no current} 1820 130 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1920 420 0 0 {name=l89 sig_type=std_logic lab=AVDD33}
+C {lab_pin.sym} 1920 480 0 0 {name=l90 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1880 450 0 0 {name=l91 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1920 450 0 0 {name=l92 sig_type=std_logic lab=AVDD33}
+T {hold_b = !HOLD} 2020 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 550 0 0 {name=MNHB
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 520 0 0 {name=l93 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1920 580 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1880 550 0 0 {name=l95 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 1920 550 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 250 0 0 {name=MKEEP
+l=80u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 220 0 0 {name=l97 sig_type=std_logic lab=AVDD33}
+C {lab_pin.sym} 1720 280 0 0 {name=l98 sig_type=std_logic lab=keep_mid}
+C {lab_pin.sym} 1680 250 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 250 0 0 {name=l100 sig_type=std_logic lab=AVDD33}
+T {HOLD pull-up: HOLD is high through power-down, and with the footer off this holds stage2
+high and OUT low, so no node rests on leakage. 0.5u/80u sources under 1 uA at fast_hot,
+well below what MGAIN sinks, so OUT still follows the rising tap while HOLD is high} 1820 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 350 0 0 {name=MKSW
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 320 0 0 {name=l101 sig_type=std_logic lab=keep_mid}
+C {lab_pin.sym} 1720 380 0 0 {name=l102 sig_type=std_logic lab=stage2}
+C {lab_pin.sym} 1680 350 0 0 {name=l103 sig_type=std_logic lab=hold_b}
+C {lab_pin.sym} 1720 350 0 0 {name=l104 sig_type=std_logic lab=AVDD33}
+T {small switch apart from the long device: its channel charge would kick stage2 at HOLD release} 1820 330 0 0 0.2 0.2 {}

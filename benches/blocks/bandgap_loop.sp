@@ -134,9 +134,14 @@ Cdec AVDD33 0 10p
 Vpd PD33 0 0
 Vpdb PDB33 0 {vdd}
 
-* bench bias: one diode-connected PMOS unit on 250 nA
-Ibias VBP 0 250n
-Xbias_unit VBP VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=1
+* The bias cell feeds VBP, as in bandgap_temp: Mload must follow the branch
+* current. With a fixed 250 nA unit instead, fast_hot still shows 95 degrees
+* but only 18 dB of loop gain, because Mout is starved.
+Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
+Vpl pl_drain 0 0
+Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=10
+Vnl nl_drain 0 0.8
+Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10
 
 Xbg AVDD33 0 PD33 PDB33 VBP VBG x xg bandgap_break
 Lbreak x xg 1e6
@@ -157,6 +162,8 @@ Rc0 0 c0 1k
 Rcb0 hi cb0 1k
 Xladder AVDD33 0 VBG c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 VREF trim_ladder
 Xgate_load AVDD33 VREF AVDD33 AVDD33 sg13_hv_pmos w=10u l=10u ng=1 m=3
+
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

@@ -149,9 +149,11 @@ Xbias avdd_bias 0 PD33 PDB33 VBP VBN bias
 Xbg avdd_bg 0 PD33 PDB33 VBP VBG bandgap_offset offset={offset}
 
 * a measured PMOS unit and the rest of the macro's gate load on VBP and VBN
-Vpu pu_drain 0 1.0
+* The unit currents are read across 100 kOhm. The branch current of a voltage
+* source on these nodes rings from one time point to the next.
+Rpu pu_drain 0 100k
 Xpu pu_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=1
-Vpl pl_drain 0 0.8
+Vpl pl_drain 0 0
 Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=9
 Vnl nl_drain 0 0.8
 Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10
@@ -171,10 +173,11 @@ Rcb0 hi cb0 1k
 Xladder AVDD33 0 vbg_ladder c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 VREF trim_ladder
 Xgate_load AVDD33 VREF AVDD33 AVDD33 sg13_hv_pmos w=10u l=10u ng=1 m=3
 
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save v(VBG) v(VREF) i(Vpu) i(Vi_bias) i(Vi_bg) i(Vi_ladder)
+save v(VBG) v(VREF) v(pu_drain) i(Vi_bias) i(Vi_bg) i(Vi_ladder)
 let worst_bias=0
 let worst_vbg=0
 
@@ -190,8 +193,8 @@ foreach v 1.5 3.63 0
     tran 10n 30u
     meas tran vbg_end find v(VBG) at=29.9u
     meas tran vref_end find v(VREF) at=29.9u
-    meas tran iu_end find i(Vpu) at=29.9u
-    let iu=i(Vpu)
+    let iu=v(pu_drain)/100k
+    meas tran iu_end find iu at=29.9u
     let iu_error=abs(iu/iu_end-1)
     let vbg_error=abs(v(VBG)/vbg_end-1)
     let vref_error=abs(v(VREF)/vref_end-1)

@@ -14,9 +14,15 @@ Bpdb pdb_src 0 v=v(AVDD33)*(1-v(pdl))
 Rpd pd_src PD33 1k
 Rpdb pdb_src PDB33 1k
 
-* bench bias: one diode-connected PMOS unit on 250 nA
-Ibias VBP 0 250n
-Xbias_unit VBP VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=1
+* The bias cell itself feeds VBP here, not a fixed 250 nA unit. Mload's current
+* has to follow the branch current, and only the bias cell's IU does (both go
+* as T/R of rppd). With a fixed 250 nA, Mload covers the load at fast_hot and
+* 85 C by only about 0.1 uA, and VBG sags by 4 mV.
+Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
+Vpl pl_drain 0 0
+Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=10
+Vnl nl_drain 0 0.8
+Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10
 
 Xbg AVDD33 0 PD33 PDB33 VBP VBG bandgap
 
@@ -38,9 +44,10 @@ Xladder AVDD33 0 vbg_ladder c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 VREF trim_ladder
 * three comparator input gates on VREF
 Xgate_load AVDD33 VREF AVDD33 AVDD33 sg13_hv_pmos w=10u l=10u ng=1 m=3
 
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 save v(VBG) v(VREF) i(Vsup) i(Vladder)
 
 * temperature at the corner supply; reset restores .temp, so set temp follows it

@@ -19,21 +19,25 @@ Rpdb pdb_src PDB33 1k
 Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
 
 * one measured unit on each line
-Vpu pu_drain 0 1.0
+* The unit currents are read across 100 kOhm. The branch current of a voltage
+* source on these nodes rings from one time point to the next.
+Rpu pu_drain 0 100k
 Xpu pu_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=1
-Vnu nu_drain 0 1.0
+Vnu nu_supply 0 1.0
+Rnu nu_supply nu_drain 100k
 Xnu nu_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 * the rest of the macro's gate load: 23 PMOS and 9 NMOS units
-Vpl pl_drain 0 0.8
+Vpl pl_drain 0 0
 Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=23
 Vnl nl_drain 0 0.8
 Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=9
 
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-save i(Vpu) i(Vnu) i(Vsup) v(VBP) v(VBN) v(AVDD33)
+save v(pu_drain) v(nu_drain) i(Vsup) v(VBP) v(VBN) v(AVDD33)
 
 * PD falling after a ramp up, then after a ramp down from 3.63 V
 let worst=0
@@ -47,8 +51,8 @@ foreach vtop 0 3.63
     alterparam vset=$v
     reset
     tran 5n 40u
-    let iu_p=i(Vpu)
-    let iu_n=-i(Vnu)
+    let iu_p=v(pu_drain)/100k
+    let iu_n=(1-v(nu_drain))/100k
     meas tran iu_final find iu_p at=39.9u
     meas tran iun_final find iu_n at=39.9u
     let error=abs(iu_p/iu_final-1)
@@ -67,7 +71,7 @@ alterparam vset=vdd
 alterparam pdhold=0
 reset
 tran 5n 40u
-let iu_p=i(Vpu)
+let iu_p=v(pu_drain)/100k
 meas tran iu_ramp find iu_p at=39.9u
 echo "ramp_pd_low iu_p=$&iu_ramp"
 
@@ -76,12 +80,12 @@ alterparam pdhold=1
 alterparam tpd=20u
 reset
 tran 5n 40u
-let iu_p=i(Vpu)
-let idd=-i(Vsup)-i(Vpu)-i(Vpl)
+let iu_p=v(pu_drain)/100k
+let idd=-i(Vsup)-v(pu_drain)/100k-i(Vpl)
 meas tran idd_pd avg idd from=15u to=19u
 meas tran idd_on avg idd from=35u to=39.9u
 meas tran iup_end find iu_p at=39.9u
-let iu_n=-i(Vnu)
+let iu_n=(1-v(nu_drain))/100k
 meas tran iun_end find iu_n at=39.9u
 meas tran vbp find v(VBP) at=39.9u
 meas tran vbn find v(VBN) at=39.9u

@@ -67,9 +67,11 @@ XLOW sup_low ramp out_low inf_low inr_low vref_low pd1_low pd2_low rig
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save out_nom inf_nom inr_nom vref_nom pd1_nom pd2_nom out_low inf_low inr_low vref_low pd1_low pd2_low
+save ramp out_nom inf_nom inr_nom vref_nom pd1_nom pd2_nom out_low inf_low inr_low vref_low pd1_low pd2_low
 + xnom.avdd33 xlow.avdd33 i(v.xnom.vdut) i(v.xnom.vpd1) i(v.xnom.vpd2) i(v.xlow.vdut) i(v.xlow.vpd1) i(v.xlow.vpd2)
 tran 10n 540u 0 50n
+let tap_f = v(ramp)
+let tap_r = v(ramp)*2.90/2.96
 let avdd_nom = xnom.avdd33
 let avdd_low = xlow.avdd33
 let idut_nom = i(v.xnom.vdut)
@@ -80,29 +82,26 @@ let ipd2_nom = i(v.xnom.vpd2)
 let ipd2_low = i(v.xlow.vpd2)
 
 foreach rig nom low
-  let out = out_$rig
-  let inf = inf_$rig
-  let inr = inr_$rig
   let idut = idut_$rig
   meas tran supply avg avdd_$rig from=10u to=20u
   meas tran vref_dc avg vref_$rig from=10u to=20u
   let half = supply/2
 
-  * offsets from the slow ramps
-  meas tran tap_fall find inf when out=$&half fall=1 td=20u
-  meas tran tap_rise find inr when out=$&half rise=1 td=190u
+  * offsets from the slow ramps, read on the ramp source because the tap switches kick the taps
+  meas tran tap_fall find tap_f when out_$rig=$&half fall=1 td=20u
+  meas tran tap_rise find tap_r when out_$rig=$&half rise=1 td=190u
   let offset_fall = tap_fall - vref_dc
   let offset_rise = tap_rise - vref_dc
 
   * delays from the fast ramps, from the slow trip point and from VREF
   let trip_fall = vref_dc + offset_fall
   let trip_rise = vref_dc + offset_rise
-  meas tran t_out_fall when out=$&half fall=1 td=480u
-  meas tran t_trip_fall when inf=$&trip_fall fall=1 td=480u
-  meas tran t_ref_fall when inf=$&vref_dc fall=1 td=480u
-  meas tran t_out_rise when out=$&half rise=1 td=510u
-  meas tran t_trip_rise when inr=$&trip_rise rise=1 td=510u
-  meas tran t_ref_rise when inr=$&vref_dc rise=1 td=510u
+  meas tran t_out_fall when out_$rig=$&half fall=1 td=480u
+  meas tran t_trip_fall when tap_f=$&trip_fall fall=1 td=480u
+  meas tran t_ref_fall when tap_f=$&vref_dc fall=1 td=480u
+  meas tran t_out_rise when out_$rig=$&half rise=1 td=510u
+  meas tran t_trip_rise when tap_r=$&trip_rise rise=1 td=510u
+  meas tran t_ref_rise when tap_r=$&vref_dc rise=1 td=510u
 
   * supply current, OUT high and OUT low, and the charge of one edge above the static current
   meas tran i_high avg idut from=10u to=20u

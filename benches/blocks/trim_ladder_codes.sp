@@ -44,9 +44,10 @@ Xladder AVDD33 0 VBG c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 VREF trim_ladder
 * three comparator input gates on VREF
 Xgate_load AVDD33 VREF AVDD33 AVDD33 sg13_hv_pmos w=10u l=10u ng=1 m=3
 
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
 save v(VREF) v(VBG)
 tran 20n 340u
 
