@@ -27,9 +27,10 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* bias current replica: one NMOS unit on the bias line
-vibias ibias_top 0 1.5
-xmprobe ibias_top xf.xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
+* bias current replica: one NMOS unit on the bias line, read across 100 kOhm
+vibias ibias_supply 0 1.5
+rsense ibias_supply ibias_drain 100k
+xmprobe ibias_drain xf.xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
 .control
 set num_threads=1
@@ -45,11 +46,11 @@ alterparam low1=$&level1
 alterparam low2=$&level2
 alterparam inside=$&level3
 reset
-save v(xf.avdd33) v(pd) v(rstn) i(vibias) v(xf.xdut.vbg)
+save v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)
 tran 0.1u 560u 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) i(vibias) v(xf.xdut.vbg)
+wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)
 echo "vth33_fall = $&vth"
 .endc
 .end

@@ -62,7 +62,7 @@ def wake(folder):
     dvdd = corner_dvdd()
     release = measure.delay(time, rstn, 0.5 * dvdd, "rise", 40e-6)
     window = (time >= 40e-6) & (time <= 79e-6)
-    bias = -waves["i(vibias)"][window]
+    bias = (1.5 - pick(waves, "ibias_drain")[window]) / 100e3
     vbg = pick(waves, "xf.xdut.vbg")[window]
     bias_settle = measure.settle_time(time[window], bias, 40e-6, 0.10)
     vbg_settle = measure.settle_time(time[window], vbg, 40e-6, 0.005)

@@ -10,6 +10,9 @@ C {ipin.sym} -600 -520 0 0 {name=p3 lab=PD33}
 C {ipin.sym} -600 -480 0 0 {name=p4 lab=PDB33}
 C {ipin.sym} -600 -440 0 0 {name=p5 lab=VBP}
 C {opin.sym} -600 -400 0 0 {name=p6 lab=VBG}
+C {opin.sym} -600 -360 0 0 {name=p7 lab=AMP}
+C {ipin.sym} -600 -320 0 0 {name=p8 lab=GATE}
+T {AMP and GATE are joined one level up. The loop bench opens them there: the gate draws no current, so the break is exact} -560 -350 0 0 0.2 0.2 {}
 T {Kuijk core: the amplifier holds na = nb, so both branches carry dVbe / Rptat with dVbe = Vt ln8} -600 -700 0 0 0.2 0.2 {}
 T {rppd everywhere: its low TC keeps the branch current PTAT and tracking the bias IU (also rppd), which the class-A output source relies on} -600 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=Mtail
@@ -48,7 +51,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 170 -280 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 -250 0 0 {name=l10 sig_type=std_logic lab=na}
-C {lab_pin.sym} 170 -220 0 0 {name=l11 sig_type=std_logic lab=x}
+C {lab_pin.sym} 170 -220 0 0 {name=l11 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 170 -250 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {400 um2 pair: offset x (1 + R1/Rptat) lands on VBG} 190 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
@@ -72,7 +75,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 170 -130 0 0 {name=l17 sig_type=std_logic lab=x}
+C {lab_pin.sym} 170 -130 0 0 {name=l17 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 130 -100 0 0 {name=l18 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 170 -70 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
@@ -99,7 +102,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
-C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=x}
+C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {class-A sink, 2x Mn2 so that it sinks 0.5 uA with x at the xd level} 540 -120 0 0 0.2 0.2 {}
@@ -109,7 +112,7 @@ w=7u
 l=7u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 350 -210 0 0 {name=l29 sig_type=std_logic lab=x}
+C {lab_pin.sym} 350 -210 0 0 {name=l29 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 350 -150 0 0 {name=l30 sig_type=std_logic lab=VBG}
 T {Miller compensation} 370 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1A0
@@ -468,7 +471,7 @@ C {lab_pin.sym} 900 220 0 0 {name=l93 sig_type=std_logic lab=rb15}
 C {lab_pin.sym} 900 280 0 0 {name=l94 sig_type=std_logic lab=nb}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=RP0
 w=0.5u
-l=53u
+l=53.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -477,10 +480,10 @@ m=1
 }
 C {lab_pin.sym} 0 370 0 0 {name=l95 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 0 430 0 0 {name=l96 sig_type=std_logic lab=rp1}
-T {Rptat: R1/Rptat sets the zero-TC point, from the 0/27/85 C sweep} 20 390 0 0 0.2 0.2 {}
+T {Rptat: 2 x 53.6u against 16 x 53u (R1/Rptat = 7.91), set by the bias-fed 0/27/85 C sweep for the least VBG change} 20 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 60 400 0 0 {name=RP1
 w=0.5u
-l=53u
+l=53.6u
 model=rppd
 body=VSS
 spiceprefix=X
@@ -493,16 +496,20 @@ C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QA0
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 570 0 0 {name=l99 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 600 0 0 {name=l100 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 630 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {8 separate units, diode-connected so Vce = Vbe} 40 580 0 0 0.2 0.2 {}
+T {8 separate units, diode-connected so Vce = Vbe. selft=0: a unit dissipates under 1 uW (under 0.01 K of self-heating), and the model's thermal node stalls the solver at zero current} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 80 600 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 570 0 0 {name=l103 sig_type=std_logic lab=na}
 C {lab_pin.sym} 60 600 0 0 {name=l104 sig_type=std_logic lab=na}
@@ -512,6 +519,8 @@ C {sg13g2_pr/npn13G2.sym} 160 600 0 0 {name=QA2
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 570 0 0 {name=l107 sig_type=std_logic lab=na}
 C {lab_pin.sym} 140 600 0 0 {name=l108 sig_type=std_logic lab=na}
@@ -521,6 +530,8 @@ C {sg13g2_pr/npn13G2.sym} 240 600 0 0 {name=QA3
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 570 0 0 {name=l111 sig_type=std_logic lab=na}
 C {lab_pin.sym} 220 600 0 0 {name=l112 sig_type=std_logic lab=na}
@@ -530,6 +541,8 @@ C {sg13g2_pr/npn13G2.sym} 320 600 0 0 {name=QA4
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 570 0 0 {name=l115 sig_type=std_logic lab=na}
 C {lab_pin.sym} 300 600 0 0 {name=l116 sig_type=std_logic lab=na}
@@ -539,6 +552,8 @@ C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=QA5
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 570 0 0 {name=l119 sig_type=std_logic lab=na}
 C {lab_pin.sym} 380 600 0 0 {name=l120 sig_type=std_logic lab=na}
@@ -548,6 +563,8 @@ C {sg13g2_pr/npn13G2.sym} 480 600 0 0 {name=QA6
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 570 0 0 {name=l123 sig_type=std_logic lab=na}
 C {lab_pin.sym} 460 600 0 0 {name=l124 sig_type=std_logic lab=na}
@@ -557,6 +574,8 @@ C {sg13g2_pr/npn13G2.sym} 560 600 0 0 {name=QA7
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 570 0 0 {name=l127 sig_type=std_logic lab=na}
 C {lab_pin.sym} 540 600 0 0 {name=l128 sig_type=std_logic lab=na}
@@ -568,6 +587,8 @@ C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QB0
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 770 0 0 {name=l131 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 800 0 0 {name=l132 sig_type=std_logic lab=nq}
@@ -578,6 +599,8 @@ C {sg13g2_pr/npn13G2.sym} 80 800 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 770 0 0 {name=l135 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 800 0 0 {name=l136 sig_type=std_logic lab=nq}
@@ -587,6 +610,8 @@ C {sg13g2_pr/npn13G2.sym} 160 800 0 0 {name=QB2
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 770 0 0 {name=l139 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 800 0 0 {name=l140 sig_type=std_logic lab=nq}
@@ -596,6 +621,8 @@ C {sg13g2_pr/npn13G2.sym} 240 800 0 0 {name=QB3
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 770 0 0 {name=l143 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 800 0 0 {name=l144 sig_type=std_logic lab=nq}
@@ -605,6 +632,8 @@ C {sg13g2_pr/npn13G2.sym} 320 800 0 0 {name=QB4
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 770 0 0 {name=l147 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 800 0 0 {name=l148 sig_type=std_logic lab=nq}
@@ -614,6 +643,8 @@ C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QB5
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 770 0 0 {name=l151 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 800 0 0 {name=l152 sig_type=std_logic lab=nq}
@@ -623,6 +654,8 @@ C {sg13g2_pr/npn13G2.sym} 480 800 0 0 {name=QB6
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 770 0 0 {name=l155 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 800 0 0 {name=l156 sig_type=std_logic lab=nq}
@@ -632,6 +665,8 @@ C {sg13g2_pr/npn13G2.sym} 560 800 0 0 {name=QB7
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 770 0 0 {name=l159 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 800 0 0 {name=l160 sig_type=std_logic lab=nq}
@@ -641,6 +676,8 @@ C {sg13g2_pr/npn13G2.sym} 640 800 0 0 {name=QB8
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 770 0 0 {name=l163 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 800 0 0 {name=l164 sig_type=std_logic lab=nq}
@@ -650,6 +687,8 @@ C {sg13g2_pr/npn13G2.sym} 720 800 0 0 {name=QB9
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 770 0 0 {name=l167 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 800 0 0 {name=l168 sig_type=std_logic lab=nq}
@@ -659,6 +698,8 @@ C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QB10
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 770 0 0 {name=l171 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 800 0 0 {name=l172 sig_type=std_logic lab=nq}
@@ -668,6 +709,8 @@ C {sg13g2_pr/npn13G2.sym} 880 800 0 0 {name=QB11
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 770 0 0 {name=l175 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 800 0 0 {name=l176 sig_type=std_logic lab=nq}
@@ -677,6 +720,8 @@ C {sg13g2_pr/npn13G2.sym} 960 800 0 0 {name=QB12
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 770 0 0 {name=l179 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 800 0 0 {name=l180 sig_type=std_logic lab=nq}
@@ -686,6 +731,8 @@ C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QB13
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 770 0 0 {name=l183 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 800 0 0 {name=l184 sig_type=std_logic lab=nq}
@@ -695,6 +742,8 @@ C {sg13g2_pr/npn13G2.sym} 1120 800 0 0 {name=QB14
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 770 0 0 {name=l187 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 800 0 0 {name=l188 sig_type=std_logic lab=nq}
@@ -704,6 +753,8 @@ C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QB15
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 770 0 0 {name=l191 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 800 0 0 {name=l192 sig_type=std_logic lab=nq}
@@ -713,6 +764,8 @@ C {sg13g2_pr/npn13G2.sym} 0 950 0 0 {name=QB16
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 920 0 0 {name=l195 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 950 0 0 {name=l196 sig_type=std_logic lab=nq}
@@ -722,6 +775,8 @@ C {sg13g2_pr/npn13G2.sym} 80 950 0 0 {name=QB17
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 920 0 0 {name=l199 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 950 0 0 {name=l200 sig_type=std_logic lab=nq}
@@ -731,6 +786,8 @@ C {sg13g2_pr/npn13G2.sym} 160 950 0 0 {name=QB18
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 920 0 0 {name=l203 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 950 0 0 {name=l204 sig_type=std_logic lab=nq}
@@ -740,6 +797,8 @@ C {sg13g2_pr/npn13G2.sym} 240 950 0 0 {name=QB19
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 920 0 0 {name=l207 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 950 0 0 {name=l208 sig_type=std_logic lab=nq}
@@ -749,6 +808,8 @@ C {sg13g2_pr/npn13G2.sym} 320 950 0 0 {name=QB20
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 920 0 0 {name=l211 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 950 0 0 {name=l212 sig_type=std_logic lab=nq}
@@ -758,6 +819,8 @@ C {sg13g2_pr/npn13G2.sym} 400 950 0 0 {name=QB21
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 920 0 0 {name=l215 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 950 0 0 {name=l216 sig_type=std_logic lab=nq}
@@ -767,6 +830,8 @@ C {sg13g2_pr/npn13G2.sym} 480 950 0 0 {name=QB22
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 920 0 0 {name=l219 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 950 0 0 {name=l220 sig_type=std_logic lab=nq}
@@ -776,6 +841,8 @@ C {sg13g2_pr/npn13G2.sym} 560 950 0 0 {name=QB23
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 920 0 0 {name=l223 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 950 0 0 {name=l224 sig_type=std_logic lab=nq}
@@ -785,6 +852,8 @@ C {sg13g2_pr/npn13G2.sym} 640 950 0 0 {name=QB24
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 920 0 0 {name=l227 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 950 0 0 {name=l228 sig_type=std_logic lab=nq}
@@ -794,6 +863,8 @@ C {sg13g2_pr/npn13G2.sym} 720 950 0 0 {name=QB25
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 920 0 0 {name=l231 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 950 0 0 {name=l232 sig_type=std_logic lab=nq}
@@ -803,6 +874,8 @@ C {sg13g2_pr/npn13G2.sym} 800 950 0 0 {name=QB26
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 920 0 0 {name=l235 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 950 0 0 {name=l236 sig_type=std_logic lab=nq}
@@ -812,6 +885,8 @@ C {sg13g2_pr/npn13G2.sym} 880 950 0 0 {name=QB27
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 920 0 0 {name=l239 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 950 0 0 {name=l240 sig_type=std_logic lab=nq}
@@ -821,6 +896,8 @@ C {sg13g2_pr/npn13G2.sym} 960 950 0 0 {name=QB28
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 920 0 0 {name=l243 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 950 0 0 {name=l244 sig_type=std_logic lab=nq}
@@ -830,6 +907,8 @@ C {sg13g2_pr/npn13G2.sym} 1040 950 0 0 {name=QB29
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 920 0 0 {name=l247 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 950 0 0 {name=l248 sig_type=std_logic lab=nq}
@@ -839,6 +918,8 @@ C {sg13g2_pr/npn13G2.sym} 1120 950 0 0 {name=QB30
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 920 0 0 {name=l251 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 950 0 0 {name=l252 sig_type=std_logic lab=nq}
@@ -848,6 +929,8 @@ C {sg13g2_pr/npn13G2.sym} 1200 950 0 0 {name=QB31
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 920 0 0 {name=l255 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 950 0 0 {name=l256 sig_type=std_logic lab=nq}
@@ -857,6 +940,8 @@ C {sg13g2_pr/npn13G2.sym} 0 1100 0 0 {name=QB32
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 1070 0 0 {name=l259 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 1100 0 0 {name=l260 sig_type=std_logic lab=nq}
@@ -866,6 +951,8 @@ C {sg13g2_pr/npn13G2.sym} 80 1100 0 0 {name=QB33
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 1070 0 0 {name=l263 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 1100 0 0 {name=l264 sig_type=std_logic lab=nq}
@@ -875,6 +962,8 @@ C {sg13g2_pr/npn13G2.sym} 160 1100 0 0 {name=QB34
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 1070 0 0 {name=l267 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 1100 0 0 {name=l268 sig_type=std_logic lab=nq}
@@ -884,6 +973,8 @@ C {sg13g2_pr/npn13G2.sym} 240 1100 0 0 {name=QB35
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 1070 0 0 {name=l271 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 1100 0 0 {name=l272 sig_type=std_logic lab=nq}
@@ -893,6 +984,8 @@ C {sg13g2_pr/npn13G2.sym} 320 1100 0 0 {name=QB36
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 1070 0 0 {name=l275 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 1100 0 0 {name=l276 sig_type=std_logic lab=nq}
@@ -902,6 +995,8 @@ C {sg13g2_pr/npn13G2.sym} 400 1100 0 0 {name=QB37
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 1070 0 0 {name=l279 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 1100 0 0 {name=l280 sig_type=std_logic lab=nq}
@@ -911,6 +1006,8 @@ C {sg13g2_pr/npn13G2.sym} 480 1100 0 0 {name=QB38
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 1070 0 0 {name=l283 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 1100 0 0 {name=l284 sig_type=std_logic lab=nq}
@@ -920,6 +1017,8 @@ C {sg13g2_pr/npn13G2.sym} 560 1100 0 0 {name=QB39
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 1070 0 0 {name=l287 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 1100 0 0 {name=l288 sig_type=std_logic lab=nq}
@@ -929,6 +1028,8 @@ C {sg13g2_pr/npn13G2.sym} 640 1100 0 0 {name=QB40
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 1070 0 0 {name=l291 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 1100 0 0 {name=l292 sig_type=std_logic lab=nq}
@@ -938,6 +1039,8 @@ C {sg13g2_pr/npn13G2.sym} 720 1100 0 0 {name=QB41
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 1070 0 0 {name=l295 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 1100 0 0 {name=l296 sig_type=std_logic lab=nq}
@@ -947,6 +1050,8 @@ C {sg13g2_pr/npn13G2.sym} 800 1100 0 0 {name=QB42
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 1070 0 0 {name=l299 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 1100 0 0 {name=l300 sig_type=std_logic lab=nq}
@@ -956,6 +1061,8 @@ C {sg13g2_pr/npn13G2.sym} 880 1100 0 0 {name=QB43
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 1070 0 0 {name=l303 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 1100 0 0 {name=l304 sig_type=std_logic lab=nq}
@@ -965,6 +1072,8 @@ C {sg13g2_pr/npn13G2.sym} 960 1100 0 0 {name=QB44
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 1070 0 0 {name=l307 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 1100 0 0 {name=l308 sig_type=std_logic lab=nq}
@@ -974,6 +1083,8 @@ C {sg13g2_pr/npn13G2.sym} 1040 1100 0 0 {name=QB45
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 1070 0 0 {name=l311 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 1100 0 0 {name=l312 sig_type=std_logic lab=nq}
@@ -983,6 +1094,8 @@ C {sg13g2_pr/npn13G2.sym} 1120 1100 0 0 {name=QB46
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 1070 0 0 {name=l315 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 1100 0 0 {name=l316 sig_type=std_logic lab=nq}
@@ -992,6 +1105,8 @@ C {sg13g2_pr/npn13G2.sym} 1200 1100 0 0 {name=QB47
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 1070 0 0 {name=l319 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 1100 0 0 {name=l320 sig_type=std_logic lab=nq}
@@ -1001,6 +1116,8 @@ C {sg13g2_pr/npn13G2.sym} 0 1250 0 0 {name=QB48
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 1220 0 0 {name=l323 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 1250 0 0 {name=l324 sig_type=std_logic lab=nq}
@@ -1010,6 +1127,8 @@ C {sg13g2_pr/npn13G2.sym} 80 1250 0 0 {name=QB49
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 1220 0 0 {name=l327 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 1250 0 0 {name=l328 sig_type=std_logic lab=nq}
@@ -1019,6 +1138,8 @@ C {sg13g2_pr/npn13G2.sym} 160 1250 0 0 {name=QB50
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 1220 0 0 {name=l331 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 1250 0 0 {name=l332 sig_type=std_logic lab=nq}
@@ -1028,6 +1149,8 @@ C {sg13g2_pr/npn13G2.sym} 240 1250 0 0 {name=QB51
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 1220 0 0 {name=l335 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 1250 0 0 {name=l336 sig_type=std_logic lab=nq}
@@ -1037,6 +1160,8 @@ C {sg13g2_pr/npn13G2.sym} 320 1250 0 0 {name=QB52
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 1220 0 0 {name=l339 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 1250 0 0 {name=l340 sig_type=std_logic lab=nq}
@@ -1046,6 +1171,8 @@ C {sg13g2_pr/npn13G2.sym} 400 1250 0 0 {name=QB53
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 1220 0 0 {name=l343 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 1250 0 0 {name=l344 sig_type=std_logic lab=nq}
@@ -1055,6 +1182,8 @@ C {sg13g2_pr/npn13G2.sym} 480 1250 0 0 {name=QB54
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 1220 0 0 {name=l347 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 1250 0 0 {name=l348 sig_type=std_logic lab=nq}
@@ -1064,6 +1193,8 @@ C {sg13g2_pr/npn13G2.sym} 560 1250 0 0 {name=QB55
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 1220 0 0 {name=l351 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 1250 0 0 {name=l352 sig_type=std_logic lab=nq}
@@ -1073,6 +1204,8 @@ C {sg13g2_pr/npn13G2.sym} 640 1250 0 0 {name=QB56
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 1220 0 0 {name=l355 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 1250 0 0 {name=l356 sig_type=std_logic lab=nq}
@@ -1082,6 +1215,8 @@ C {sg13g2_pr/npn13G2.sym} 720 1250 0 0 {name=QB57
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 1220 0 0 {name=l359 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 1250 0 0 {name=l360 sig_type=std_logic lab=nq}
@@ -1091,6 +1226,8 @@ C {sg13g2_pr/npn13G2.sym} 800 1250 0 0 {name=QB58
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 1220 0 0 {name=l363 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 1250 0 0 {name=l364 sig_type=std_logic lab=nq}
@@ -1100,6 +1237,8 @@ C {sg13g2_pr/npn13G2.sym} 880 1250 0 0 {name=QB59
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 1220 0 0 {name=l367 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 1250 0 0 {name=l368 sig_type=std_logic lab=nq}
@@ -1109,6 +1248,8 @@ C {sg13g2_pr/npn13G2.sym} 960 1250 0 0 {name=QB60
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 1220 0 0 {name=l371 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 1250 0 0 {name=l372 sig_type=std_logic lab=nq}
@@ -1118,6 +1259,8 @@ C {sg13g2_pr/npn13G2.sym} 1040 1250 0 0 {name=QB61
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 1220 0 0 {name=l375 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 1250 0 0 {name=l376 sig_type=std_logic lab=nq}
@@ -1127,6 +1270,8 @@ C {sg13g2_pr/npn13G2.sym} 1120 1250 0 0 {name=QB62
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 1220 0 0 {name=l379 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 1250 0 0 {name=l380 sig_type=std_logic lab=nq}
@@ -1136,6 +1281,8 @@ C {sg13g2_pr/npn13G2.sym} 1200 1250 0 0 {name=QB63
 model=npn13G2
 spiceprefix=X
 Nx=1
+selft=0
+format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 1220 0 0 {name=l383 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 1250 0 0 {name=l384 sig_type=std_logic lab=nq}
@@ -1188,7 +1335,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 920 -230 0 0 {name=l399 sig_type=std_logic lab=x}
+C {lab_pin.sym} 920 -230 0 0 {name=l399 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 880 -200 0 0 {name=l400 sig_type=std_logic lab=start}
 C {lab_pin.sym} 920 -170 0 0 {name=l401 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 -200 0 0 {name=l402 sig_type=std_logic lab=VSS}

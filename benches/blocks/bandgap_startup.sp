@@ -47,8 +47,8 @@ XR1B12 rb12 rb13 VSS rppd w=0.5u l=53u m=1 b=0
 XR1B13 rb13 rb14 VSS rppd w=0.5u l=53u m=1 b=0
 XR1B14 rb14 rb15 VSS rppd w=0.5u l=53u m=1 b=0
 XR1B15 rb15 nb VSS rppd w=0.5u l=53u m=1 b=0
-XRP0 nb rp1 VSS rppd w=0.5u l=53u m=1 b=0
-XRP1 rp1 nq VSS rppd w=0.5u l=53u m=1 b=0
+XRP0 nb rp1 VSS rppd w=0.5u l=53.6u m=1 b=0
+XRP1 rp1 nq VSS rppd w=0.5u l=53.6u m=1 b=0
 XQA0 na na VSS VSS npn13G2 Nx=1
 XQA1 na na VSS VSS npn13G2 Nx=1
 XQA2 na na VSS VSS npn13G2 Nx=1

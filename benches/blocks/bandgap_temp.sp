@@ -24,7 +24,7 @@ Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=10
 Vnl nl_drain 0 0.8
 Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10
 
-Xbg AVDD33 0 PD33 PDB33 VBP VBG bandgap
+Xbg AVDD33 0 PD33 PDB33 VBP VBG bg_amp bg_amp bandgap
 
 * trim_ladder at code 10000, bits driven through 1 kOhm
 Vladder VBG vbg_ladder 0

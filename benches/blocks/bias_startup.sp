@@ -37,7 +37,7 @@ Xnl nl_drain VBN 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=9
 
 .control
 set num_threads=1
-save v(pu_drain) v(nu_drain) i(Vsup) v(VBP) v(VBN) v(AVDD33)
+save v(pu_drain) v(nu_drain) i(Vsup) i(Vpl) v(VBP) v(VBN) v(AVDD33)
 
 * PD falling after a ramp up, then after a ramp down from 3.63 V
 let worst=0

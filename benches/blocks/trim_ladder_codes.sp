@@ -14,7 +14,7 @@ Rpdb PDB33_src PDB33 1k
 Ibias VBP 0 250n
 Xbias_unit VBP VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=1
 
-Xbg AVDD33 0 PD33 PDB33 VBP VBG bandgap
+Xbg AVDD33 0 PD33 PDB33 VBP VBG bg_amp bg_amp bandgap
 
 * binary count from 20 us, 10 us a code, bits and complements through 1 kOhm
 .param t0=20u tc=10u
