@@ -21,18 +21,19 @@ xladder AVDD33 VSS vbg c33_0 c33_1 c33_2 c33_3 c33_4 cb33_0 cb33_1 cb33_2 cb33_3
 * rail sensing
 xdiv33 AVDD33 VSS pd33 tapf33 tapr33 divider_avdd
 xdiv12 DVDD12 VSS pdb33 tapf12 tapr12 divider_dvdd
-xcmp33 AVDD33 VSS vbp vbn tapf33 tapr33 vref tm33 hold33 cmp33 comparator
-xcmp12 AVDD33 VSS vbp vbn tapf12 tapr12 vref tm33 hold12 cmp12 comparator
+xcmp33 AVDD33 VSS vbp vbn tapf33 tapr33 vref tm33 hold cmp33 comparator
+xcmp12 AVDD33 VSS vbp vbn tapf12 tapr12 vref tm33 hold cmp12 comparator
 
 * start-up and deglitch
 xclamp AVDD33 VSS pd33 por power_on_clamp
-xdg33 AVDD33 VSS vbp vbn cmp33 por hold33 ready33 good33 deglitch
-xdg12 AVDD33 VSS vbp vbn cmp12 por hold12 ready12 good12 deglitch
+xhold AVDD33 VSS vbp por hold ready startup_hold
+xdg33 AVDD33 VSS vbp vbn cmp33 hold good33 deglitch
+xdg12 AVDD33 VSS vbp vbn cmp12 hold good12 deglitch
 
 * down to DVDD12
 xdgood33 AVDD33 DVDD12 VSS good33 good33_c level_down
 xdgood12 AVDD33 DVDD12 VSS good12 good12_c level_down
-xdready AVDD33 DVDD12 VSS ready33 ready_c level_down
+xdready AVDD33 DVDD12 VSS ready ready_c level_down
 
 * outputs
 xpdn pdn PD DVDD12 VSS sg13g2_inv_1

@@ -1,4 +1,4 @@
-deglitch: start-up hold, deglitch time both ways and glitch rejection
+deglitch and startup_hold: hold time, deglitch time both ways and glitch rejection
 .include header.spi
 .include cells.spice
 .include sg13g2_stdcell.spice
@@ -30,7 +30,8 @@ Vin in_src 0 pwl(0 {vdd} 40u {vdd} 40.005u 0 55u 0 55.005u {vdd}
 + 100u 0 100.005u {vdd} 100.8u {vdd} 100.805u 0 108u 0 108.005u {vdd})
 Rin in_src in 1k
 
-Xcell avdd 0 vbp vbn in por hold ready out deglitch
+Xhold avdd 0 vbp por hold ready startup_hold
+Xcell avdd 0 vbp vbn in hold out deglitch
 
 * OUT goes to level_down, HOLD and READY to the tap select and the ready path
 Xdown avdd dvdd 0 out good level_down
