@@ -38,6 +38,7 @@ save v(xf.avdd33) v(xf.xdut.cmp33)
 tran 0.1u 300u 0 1u
 meas tran tfall when v(xf.xdut.cmp33)=1.45 fall=1 from=60u
 meas tran vth find v(xf.avdd33) at=tfall
+set vth_found = "$&vth"
 let level1 = vth - 0.1
 let level2 = vth - 0.01
 let level3 = vth + 0.03
@@ -51,6 +52,6 @@ tran 0.1u 560u 0 0.5u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)
-echo "vth33_fall = $&vth"
+echo "vth33_fall = $vth_found"
 .endc
 .end

@@ -57,3 +57,16 @@ def average_current(time, current, start, stop):
     so the current drawn from it is the negative of that.
     """
     return -mean_between(time, current, start, stop)
+
+
+def hysteresis_without_lag(fall, rise, fall_no_hyst, rise_no_hyst):
+    """Hysteresis with the ramp lag removed.
+
+    fall and rise are the trip levels of a comparator with hysteresis; the
+    other two are taken on the same ramps with the hysteresis switched off, so
+    their difference is twice the lag of each trip. Returns (hysteresis, lag).
+    """
+    lag = 0.5 * (rise_no_hyst - fall_no_hyst)
+    if lag < 0:
+        raise ValueError(f"negative ramp lag {lag}: the no-hysteresis trips are swapped")
+    return (rise - fall) - 2 * lag, lag

@@ -100,18 +100,30 @@ def thresh(folder):
     time = waves["time"]
     avdd, dvdd = pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
     cmp33, cmp12 = pick(waves, "xf.xdut.cmp33"), pick(waves, "xf.xdut.cmp12")
-    fall33, _ = measure.trip_level(time, avdd, cmp33, "fall", start=60e-6)
-    rise33, _ = measure.trip_level(time, avdd, cmp33, "rise", start=310e-6)
-    _, at = measure.trip_level(time, avdd, cmp12, "fall", start=560e-6)
-    fall12 = float(np.interp(at, time, dvdd))
-    _, at = measure.trip_level(time, avdd, cmp12, "rise", start=760e-6)
-    rise12 = float(np.interp(at, time, dvdd))
-    print(f"vth33_fall = {fall33:.5f}")
-    print(f"vth33_rise = {rise33:.5f}")
-    print(f"hyst33_mv = {(rise33 - fall33) * 1e3:.2f}")
-    print(f"vth12_fall = {fall12:.5f}")
-    print(f"vth12_rise = {rise12:.5f}")
-    print(f"hyst12_mv = {(rise12 - fall12) * 1e3:.2f}")
+
+    def trips33(start):
+        fall, _ = measure.trip_level(time, avdd, cmp33, "fall", start=start)
+        rise, _ = measure.trip_level(time, avdd, cmp33, "rise", start=start + 250e-6)
+        return fall, rise
+
+    def trips12(start):
+        _, at = measure.trip_level(time, avdd, cmp12, "fall", start=start)
+        fall = float(np.interp(at, time, dvdd))
+        _, at = measure.trip_level(time, avdd, cmp12, "rise", start=start + 200e-6)
+        return fall, float(np.interp(at, time, dvdd))
+
+    fall33, rise33 = trips33(60e-6)
+    hyst33, lag33 = measure.hysteresis_without_lag(fall33, rise33, *trips33(980e-6))
+    fall12, rise12 = trips12(560e-6)
+    hyst12, lag12 = measure.hysteresis_without_lag(fall12, rise12, *trips12(1480e-6))
+    print(f"vth33_fall = {fall33 + lag33:.5f}")
+    print(f"vth33_rise = {rise33 - lag33:.5f}")
+    print(f"lag33_mv = {lag33 * 1e3:.2f}")
+    print(f"hyst33_mv = {hyst33 * 1e3:.2f}")
+    print(f"vth12_fall = {fall12 + lag12:.5f}")
+    print(f"vth12_rise = {rise12 - lag12:.5f}")
+    print(f"lag12_mv = {lag12 * 1e3:.2f}")
+    print(f"hyst12_mv = {hyst12 * 1e3:.2f}")
 
 
 def iq(folder):

@@ -1,10 +1,11 @@
 // Trim search controller of reed-sentry, in the DVDD12 domain.
-// While TM is low the fused TRIM code drives the bandgap trim. With TM high and
-// PD low the controller leaves reset through a two-flop synchroniser on TCLK,
-// loads 10000 on the next edge and then decides one bit a TCLK edge from the
-// MSB: a high BOD33 means the threshold is still above the forced rail, so the
-// bit under test is cleared. TCODE shows the result from the eighth edge on
-// and reads 00000 otherwise; TM low or PD high resets the search at once.
+// While TM is low, or the search has not loaded its first code, the fused TRIM
+// code drives the bandgap trim. With TM high and PD low the controller leaves
+// reset through a two-flop synchroniser on TCLK, loads 10000 on the next edge
+// and then decides one bit a TCLK edge from the MSB: a high BOD33 means the
+// threshold is still above the forced rail, so the bit under test is cleared.
+// TCODE shows the result from the eighth edge on and reads 00000 otherwise.
+// TM low or PD high resets the search at once.
 
 module trim_sar (
     input  logic       tclk,
@@ -52,7 +53,9 @@ module trim_sar (
         end
     end
 
-    assign code  = search_reset_n ? sar : trim;
+    // The search drives the trim only once it has loaded, so no register's
+    // power-up value reaches the ladder.
+    assign code  = (search_reset_n && step != 3'd0) ? sar : trim;
     assign tcode = done ? sar : 5'b00000;
 
 endmodule

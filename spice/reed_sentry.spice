@@ -12,9 +12,9 @@ xuc2 AVDD33 DVDD12 VSS code2 c33_2 cb33_2 level_up
 xuc1 AVDD33 DVDD12 VSS code1 c33_1 cb33_1 level_up
 xuc0 AVDD33 DVDD12 VSS code0 c33_0 cb33_0 level_up
 
-* reference
-xbias AVDD33 VSS pd33 pdb33 vbp vbn bias
-xbg AVDD33 VSS pd33 pdb33 vbp vbg bg_amp bg_amp bandgap
+* reference, held off below the clamp's level as in power-down
+xbias AVDD33 VSS por porb vbp vbn bias
+xbg AVDD33 VSS por porb vbp vbg bg_amp bg_amp bandgap
 xladder AVDD33 VSS vbg c33_0 c33_1 c33_2 c33_3 c33_4 cb33_0 cb33_1 cb33_2 cb33_3 cb33_4 vref
 + trim_ladder
 
@@ -25,7 +25,7 @@ xcmp33 AVDD33 VSS vbp vbn tapf33 tapr33 vref tm33 hold cmp33 comparator
 xcmp12 AVDD33 VSS vbp vbn tapf12 tapr12 vref tm33 hold cmp12 comparator
 
 * start-up and deglitch
-xclamp AVDD33 VSS pd33 por power_on_clamp
+xclamp AVDD33 VSS pd33 por porb power_on_clamp
 xhold AVDD33 VSS vbp por hold ready startup_hold
 xdg33 AVDD33 VSS vbp vbn cmp33 hold good33 deglitch
 xdg12 AVDD33 VSS vbp vbn cmp12 hold good12 deglitch

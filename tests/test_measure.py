@@ -65,3 +65,35 @@ def test_average_current_sign():
     time = np.linspace(0, 1e-3, 101)
     branch = np.full(101, -5e-6)
     assert measure.average_current(time, branch, 0, 1e-3) == pytest.approx(5e-6)
+
+
+def test_hysteresis_lag_removed_and_order_checked():
+    hyst, lag = measure.hysteresis_without_lag(2.895, 2.965, 2.895 + 0.0, 2.905)
+    assert lag == pytest.approx(0.005)
+    assert hyst == pytest.approx(0.060)
+    with pytest.raises(ValueError):
+        measure.hysteresis_without_lag(2.895, 2.965, 2.905, 2.895)
+
+
+def test_hysteresis_from_ramps_with_a_lagging_comparator():
+    time = np.linspace(0, 1e-3, 100001)
+    rail = np.interp(time, [0, 250e-6, 500e-6, 750e-6, 1e-3], [3.05, 2.8, 3.05, 2.8, 3.05])
+    # rail slope is 1 mV/us, the comparator answers 4 us late
+    def comparator(fall, rise):
+        shifted = np.interp(time - 4e-6, time, rail)
+        state = np.zeros(time.size)
+        good = True
+        for index, value in enumerate(shifted):
+            good = value > (fall if good else rise)
+            state[index] = rail[index] if good else 0.0
+        return state
+    with_hyst = comparator(2.90, 2.96)
+    without = comparator(2.90, 2.90)
+    fall, _ = measure.trip_level(time, rail, with_hyst, "fall")
+    rise, _ = measure.trip_level(time, rail, with_hyst, "rise", start=250e-6)
+    fall0, _ = measure.trip_level(time, rail, without, "fall", start=500e-6)
+    rise0, _ = measure.trip_level(time, rail, without, "rise", start=750e-6)
+    hyst, lag = measure.hysteresis_without_lag(fall, rise, fall0, rise0)
+    assert lag == pytest.approx(0.004, abs=2e-4)
+    assert hyst == pytest.approx(0.060, abs=5e-4)
+    assert fall + lag == pytest.approx(2.90, abs=5e-4)

@@ -8,6 +8,7 @@ C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=AVDD33}
 C {devices/iopin.sym} -200 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -200 -340 0 0 {name=p3 lab=PD33}
 C {devices/opin.sym} -200 -310 0 0 {name=p4 lab=POR}
+C {devices/opin.sym} -200 -280 0 0 {name=p5 lab=PORB}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M1
 w=1u
 l=0.5u
@@ -46,14 +47,14 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 880 -400 0 0 {name=M3
 w=0.5u
 l=2u
 ng=1
-m=1
+m=4
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l12 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l13 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l14 sig_type=std_logic lab=AVDD33}
-T {mirror of M2 at 1:5, load of the sense device} 920 -360 0 0 0.2 0.2 {}
+T {mirror of M2 at 4:5, load of the sense device: sets the release about 50 mV above the bandgap's lowest supply} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -400 0 0 {name=M4
 w=0.3u
 l=10u
@@ -86,7 +87,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l23 sig_type=std_logic lab=hys}
-C {devices/lab_pin.sym} 80 -200 0 0 {name=l24 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 80 -200 0 0 {name=l24 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l25 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l26 sig_type=std_logic lab=AVDD33}
 T {hysteresis switch} 140 -160 0 0 0.2 0.2 {}
@@ -111,7 +112,7 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -230 0 0 {name=l31 sig_type=std_logic lab=nor}
 C {devices/lab_pin.sym} 600 -200 0 0 {name=l32 sig_type=std_logic lab=PD33}
-C {devices/lab_pin.sym} 640 -170 0 0 {name=l33 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 640 -170 0 0 {name=l33 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 640 -200 0 0 {name=l34 sig_type=std_logic lab=AVDD33}
 T {series PMOS of the NOR, twice the NMOS width} 660 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -200 0 0 {name=M9
@@ -121,7 +122,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 900 -230 0 0 {name=l35 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 900 -230 0 0 {name=l35 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 860 -200 0 0 {name=l36 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -200 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -133,7 +134,7 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -230 0 0 {name=l39 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 1160 -230 0 0 {name=l39 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l40 sig_type=std_logic lab=PD33}
 C {devices/lab_pin.sym} 1160 -170 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -200 0 0 {name=l42 sig_type=std_logic lab=VSS}
@@ -146,7 +147,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l43 sig_type=std_logic lab=AVDD33}
-C {devices/lab_pin.sym} 1380 -200 0 0 {name=l44 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l44 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l45 sig_type=std_logic lab=POR}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l46 sig_type=std_logic lab=AVDD33}
 T {output inverter, drives the POR line} 1440 -160 0 0 0.2 0.2 {}
@@ -158,7 +159,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -30 0 0 {name=l47 sig_type=std_logic lab=POR}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l48 sig_type=std_logic lab=good}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l48 sig_type=std_logic lab=PORB}
 C {devices/lab_pin.sym} 120 30 0 0 {name=l49 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l50 sig_type=std_logic lab=VSS}
 T {0.5u: pulls POR down in ns with 120 fF} 140 40 0 0 0.2 0.2 {}

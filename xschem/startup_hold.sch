@@ -59,14 +59,14 @@ C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l16 sig_type=std_logic lab=AVDD33}
 T {unit size} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 -400 0 0 {name=CT
-w=13e-6
-l=13e-6
+w=16e-6
+l=16e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -430 0 0 {name=l17 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1140 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {13u x 13u, 0.25 pF: 9 us to the Schmitt threshold at IU/4} 1180 -360 0 0 0.2 0.2 {}
+T {16u x 16u, 0.38 pF: about 10 us to the inverter threshold at IU/4} 1180 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=MT5
 w=0.5u
 l=0.5u
@@ -88,33 +88,9 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1680 -430 0 0 {name=l23 sig_type=std_logic lab=AVDD33}
 C {devices/lab_pin.sym} 1640 -400 0 0 {name=l24 sig_type=std_logic lab=timer}
-C {devices/lab_pin.sym} 1680 -370 0 0 {name=l25 sig_type=std_logic lab=MS_p}
+C {devices/lab_pin.sym} 1680 -370 0 0 {name=l25 sig_type=std_logic lab=running}
 C {devices/lab_pin.sym} 1680 -400 0 0 {name=l26 sig_type=std_logic lab=AVDD33}
-T {Schmitt on the timer cap, long devices limit the crowbar current of a slow input} 1700 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=MS2
-w=0.3u
-l=3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 120 -230 0 0 {name=l27 sig_type=std_logic lab=MS_p}
-C {devices/lab_pin.sym} 80 -200 0 0 {name=l28 sig_type=std_logic lab=timer}
-C {devices/lab_pin.sym} 120 -170 0 0 {name=l29 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 120 -200 0 0 {name=l30 sig_type=std_logic lab=AVDD33}
-T {0.3u/3u as the first PMOS} 140 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 -200 0 0 {name=MS3
-w=0.3u
-l=3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 380 -230 0 0 {name=l31 sig_type=std_logic lab=MS_p}
-C {devices/lab_pin.sym} 340 -200 0 0 {name=l32 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 380 -170 0 0 {name=l33 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 380 -200 0 0 {name=l34 sig_type=std_logic lab=AVDD33}
-T {feedback, lowers the falling threshold} 400 -160 0 0 0.2 0.2 {}
+T {threshold inverter on the timer cap, 0.3u/3u: long devices limit the crowbar current while the timer ramps} 1700 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -200 0 0 {name=MS4
 w=0.3u
 l=6u
@@ -122,35 +98,11 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 640 -230 0 0 {name=l35 sig_type=std_logic lab=MS_n}
+C {devices/lab_pin.sym} 640 -230 0 0 {name=l35 sig_type=std_logic lab=running}
 C {devices/lab_pin.sym} 600 -200 0 0 {name=l36 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 640 -170 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 640 -200 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {0.3u/6u: NMOS long to match the PMOS strength} 660 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 -200 0 0 {name=MS5
-w=0.3u
-l=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 900 -230 0 0 {name=l39 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 860 -200 0 0 {name=l40 sig_type=std_logic lab=timer}
-C {devices/lab_pin.sym} 900 -170 0 0 {name=l41 sig_type=std_logic lab=MS_n}
-C {devices/lab_pin.sym} 900 -200 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {as the first NMOS} 920 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -200 0 0 {name=MS6
-w=0.3u
-l=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1160 -230 0 0 {name=l43 sig_type=std_logic lab=AVDD33}
-C {devices/lab_pin.sym} 1120 -200 0 0 {name=l44 sig_type=std_logic lab=running}
-C {devices/lab_pin.sym} 1160 -170 0 0 {name=l45 sig_type=std_logic lab=MS_n}
-C {devices/lab_pin.sym} 1160 -200 0 0 {name=l46 sig_type=std_logic lab=VSS}
-T {feedback, raises the rising threshold} 1180 -160 0 0 0.2 0.2 {}
+T {0.3u/6u: NMOS long to put the trip near mid-rail. No hysteresis: the timer only ramps up, and a regenerative trigger here stopped the solver} 660 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MIRp
 w=0.6u
 l=0.5u

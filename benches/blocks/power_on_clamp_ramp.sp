@@ -9,7 +9,7 @@ Rsupply supply avdd 10
 Vpd pd_drive 0 pwl(0 0 2650u 0 2650.005u {vdd} 2750u {vdd} 2750.005u 0)
 Rpd pd_drive pd33 1k
 
-Xclamp avdd 0 pd33 por power_on_clamp
+Xclamp avdd 0 pd33 por porb power_on_clamp
 
 * POR fans out to the tap selects and both deglitch cells
 Cload por 0 100f
