@@ -220,3 +220,18 @@ device="wire load"}
 C {devices/lab_pin.sym} 1800 370 0 0 {name=l202 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 1800 430 0 0 {name=l203 sig_type=std_logic lab=VSS}
 T {estimated wire load of the deglitch trigger output} 1830 380 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -400 0 0 {name=CW3
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW3 sig_type=std_logic lab=MD_p}
+C {devices/lab_pin.sym} 2200 -370 0 0 {name=lwCW3b sig_type=std_logic lab=VSS}
+T {estimated wire loads inside the trigger} 2230 -420 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -280 0 0 {name=CW4
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW4 sig_type=std_logic lab=MD_n}
+C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW4b sig_type=std_logic lab=VSS}

@@ -82,3 +82,18 @@ C {devices/lab_pin.sym} 1380 -400 0 0 {name=l22 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l23 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l24 sig_type=std_logic lab=AVDD33}
 T {as M5} 1440 -360 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -400 0 0 {name=CW1
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW1 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2200 -370 0 0 {name=lwCW1b sig_type=std_logic lab=VSS}
+T {estimated wire loads of the latch outputs, which run to the trim ladder and the comparators} 2230 -420 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -280 0 0 {name=CW2
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW2 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW2b sig_type=std_logic lab=VSS}

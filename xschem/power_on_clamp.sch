@@ -170,3 +170,32 @@ C {devices/lab_pin.sym} 360 -30 0 0 {name=l51 sig_type=std_logic lab=POR}
 C {devices/lab_pin.sym} 360 30 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {wire load estimate, POR runs to every block} 400 40 0 0 0.2 0.2 {}
 T {POR is high until M4 beats the M3 mirror, at about Vsg of M2 plus Vgs of M4} -200 -545 0 0 0.25 0.25 {}
+C {capa.sym} 2200 -400 0 0 {name=CW2
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW2 sig_type=std_logic lab=low}
+C {devices/lab_pin.sym} 2200 -370 0 0 {name=lwCW2b sig_type=std_logic lab=VSS}
+T {estimated wire loads on the hysteresis loop; without them the loop flips in zero time and the solver stops} 2230 -420 0 0 0.2 0.2 {}
+C {capa.sym} 2200 -280 0 0 {name=CW3
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW3 sig_type=std_logic lab=PORB}
+C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW3b sig_type=std_logic lab=VSS}
+C {capa.sym} 2200 -160 0 0 {name=CW4
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -190 0 0 {name=lwCW4 sig_type=std_logic lab=nor}
+C {devices/lab_pin.sym} 2200 -130 0 0 {name=lwCW4b sig_type=std_logic lab=VSS}
+C {capa.sym} 2200 -40 0 0 {name=CW5
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2200 -70 0 0 {name=lwCW5 sig_type=std_logic lab=hys}
+C {devices/lab_pin.sym} 2200 -10 0 0 {name=lwCW5b sig_type=std_logic lab=VSS}
