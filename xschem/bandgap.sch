@@ -1353,3 +1353,60 @@ C {lab_pin.sym} 1480 -200 0 0 {name=l404 sig_type=std_logic lab=PD33}
 C {lab_pin.sym} 1520 -170 0 0 {name=l405 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -200 0 0 {name=l406 sig_type=std_logic lab=VSS}
 T {power-down: VBG to VSS} 1540 -220 0 0 0.2 0.2 {}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW1
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw1a sig_type=std_logic lab=AMP}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw1b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -500 0 0 {name=CW2
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=lcw2a sig_type=std_logic lab=na}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=lcw2b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -400 0 0 {name=CW3
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -430 0 0 {name=lcw3a sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 2600 -370 0 0 {name=lcw3b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -300 0 0 {name=CW4
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -330 0 0 {name=lcw4a sig_type=std_logic lab=nq}
+C {devices/lab_pin.sym} 2600 -270 0 0 {name=lcw4b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -200 0 0 {name=CW5
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -230 0 0 {name=lcw5a sig_type=std_logic lab=start}
+C {devices/lab_pin.sym} 2600 -170 0 0 {name=lcw5b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -100 0 0 {name=CW6
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -130 0 0 {name=lcw6a sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2600 -70 0 0 {name=lcw6b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 0 0 0 {name=CW7
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=lcw7a sig_type=std_logic lab=xd}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=lcw7b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 100 0 0 {name=CW8
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 70 0 0 {name=lcw8a sig_type=std_logic lab=VBG}
+C {devices/lab_pin.sym} 2600 130 0 0 {name=lcw8b sig_type=std_logic lab=VSS}

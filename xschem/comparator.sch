@@ -352,3 +352,102 @@ C {lab_pin.sym} 1720 380 0 0 {name=l102 sig_type=std_logic lab=stage2}
 C {lab_pin.sym} 1680 350 0 0 {name=l103 sig_type=std_logic lab=hold_b}
 C {lab_pin.sym} 1720 350 0 0 {name=l104 sig_type=std_logic lab=AVDD33}
 T {small switch apart from the long device: its channel charge would kick stage2 at HOLD release} 1820 330 0 0 0.2 0.2 {}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW1
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw1a sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw1b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -500 0 0 {name=CW2
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=lcw2a sig_type=std_logic lab=gain_source}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=lcw2b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -400 0 0 {name=CW3
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -430 0 0 {name=lcw3a sig_type=std_logic lab=hold_b}
+C {devices/lab_pin.sym} 2600 -370 0 0 {name=lcw3b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -300 0 0 {name=CW4
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -330 0 0 {name=lcw4a sig_type=std_logic lab=hold_mid}
+C {devices/lab_pin.sym} 2600 -270 0 0 {name=lcw4b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -200 0 0 {name=CW5
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -230 0 0 {name=lcw5a sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 2600 -170 0 0 {name=lcw5b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -100 0 0 {name=CW6
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -130 0 0 {name=lcw6a sig_type=std_logic lab=keep_mid}
+C {devices/lab_pin.sym} 2600 -70 0 0 {name=lcw6b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 0 0 0 {name=CW7
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -30 0 0 {name=lcw7a sig_type=std_logic lab=mirror}
+C {devices/lab_pin.sym} 2600 30 0 0 {name=lcw7b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 100 0 0 {name=CW8
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 70 0 0 {name=lcw8a sig_type=std_logic lab=nor_mid}
+C {devices/lab_pin.sym} 2600 130 0 0 {name=lcw8b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 200 0 0 {name=CW9
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 170 0 0 {name=lcw9a sig_type=std_logic lab=rise_wanted}
+C {devices/lab_pin.sym} 2600 230 0 0 {name=lcw9b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 300 0 0 {name=CW10
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 270 0 0 {name=lcw10a sig_type=std_logic lab=sel_fall}
+C {devices/lab_pin.sym} 2600 330 0 0 {name=lcw10b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 400 0 0 {name=CW11
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 370 0 0 {name=lcw11a sig_type=std_logic lab=sel_rise}
+C {devices/lab_pin.sym} 2600 430 0 0 {name=lcw11b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 500 0 0 {name=CW12
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 470 0 0 {name=lcw12a sig_type=std_logic lab=stage1}
+C {devices/lab_pin.sym} 2600 530 0 0 {name=lcw12b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 600 0 0 {name=CW13
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 570 0 0 {name=lcw13a sig_type=std_logic lab=stage2}
+C {devices/lab_pin.sym} 2600 630 0 0 {name=lcw13b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 700 0 0 {name=CW14
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=lcw14a sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 2600 730 0 0 {name=lcw14b sig_type=std_logic lab=VSS}

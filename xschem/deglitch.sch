@@ -235,3 +235,46 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW4 sig_type=std_logic lab=MD_n}
 C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW4b sig_type=std_logic lab=VSS}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW5
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw5a sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw5b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -500 0 0 {name=CW6
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=lcw6a sig_type=std_logic lab=down}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=lcw6b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -400 0 0 {name=CW7
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -430 0 0 {name=lcw7a sig_type=std_logic lab=inb}
+C {devices/lab_pin.sym} 2600 -370 0 0 {name=lcw7b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -300 0 0 {name=CW8
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -330 0 0 {name=lcw8a sig_type=std_logic lab=integ}
+C {devices/lab_pin.sym} 2600 -270 0 0 {name=lcw8b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -200 0 0 {name=CW9
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -230 0 0 {name=lcw9a sig_type=std_logic lab=up}
+C {devices/lab_pin.sym} 2600 -170 0 0 {name=lcw9b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -100 0 0 {name=CW10
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -130 0 0 {name=lcw10a sig_type=std_logic lab=up2}
+C {devices/lab_pin.sym} 2600 -70 0 0 {name=lcw10b sig_type=std_logic lab=VSS}

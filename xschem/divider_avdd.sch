@@ -14,7 +14,8 @@ T {Units: U is rhigh 2u x 72u (51.1 kOhm at tt, 144 um2), T is rhigh 2u x 9u (6.
 TAPR sits on 12 U, and 4 U in parallel (U/4) join it to TAPF. The ratio TAPR/TAPF = 1 + 1/48
 puts the rising threshold 2.08% (60.4 mV) above the falling one for any VREF.
 Upper section: N_U units and N_T trim units with N_U + N_T/7.91 = 12.25 (2.900/VREF - 1), N_T from 0 to 7.
-VREF = 0.530 V gives 54.78, so N_U = 54 and N_T = 6. Only the upper counts move with VREF.} -600 -820 0 0 0.2 0.2 {}
+The bandgap puts VREF at 0.5229 V midway between codes 01111 and 10000 (tt), which gives 55.69,
+so N_U = 55 and N_T = 6 (2.901 V). Only the upper counts move with VREF.} -600 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MDIS
 l=0.5u
 w=20u
@@ -40,7 +41,7 @@ m=1
 C {lab_pin.sym} 20 -430 0 0 {name=l5 sig_type=std_logic lab=top,trim[4:0]}
 C {lab_pin.sym} 20 -370 0 0 {name=l6 sig_type=std_logic lab=trim[4:0],upper_end}
 T {6 trim units T, set from VREF} 140 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RU[53:0]
+C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RU[54:0]
 w=2u
 l=72u
 model=rhigh
@@ -49,9 +50,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 -330 0 0 {name=l7 sig_type=std_logic lab=upper_end,upper[52:0]}
-C {lab_pin.sym} 20 -270 0 0 {name=l8 sig_type=std_logic lab=upper[52:0],TAPF}
-T {54 units U, set from VREF} 140 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 0 {name=l7 sig_type=std_logic lab=upper_end,upper[53:0]}
+C {lab_pin.sym} 20 -270 0 0 {name=l8 sig_type=std_logic lab=upper[53:0],TAPF}
+T {55 units U, set from VREF} 140 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 20 -200 0 0 {name=RH[3:0]
 w=2u
 l=72u

@@ -14,9 +14,10 @@ T {Units: U is rhigh 2u x 72u (51.1 kOhm at tt, 144 um2), T is rhigh 2u x 9u (6.
 TAPR sits on 12 U, and 9 U in parallel (U/9) join it to TAPF. The ratio TAPR/TAPF = 1 + 1/108
 puts the rising threshold 0.93% (9.7 mV) above the falling one for any VREF.
 Upper section: N_U units and N_T trim units with N_U + N_T/7.91 = 12.1111 (1.045/VREF - 1), N_T from 0 to 7.
-VREF = 0.530 V gives 11.77, so N_U = 11 and N_T = 6. Only the upper counts move with VREF.
+The bandgap puts VREF at 0.5229 V midway between codes 01111 and 10000 (tt), which gives 12.09,
+so N_U = 12 and N_T = 1 (1.0465 V). Only the upper counts move with VREF.
 In power-down the string floats up to DVDD12, and so do both taps.} -600 -820 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RT[5:0]
+C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RT[0:0]
 w=2u
 l=9u
 model=rhigh
@@ -25,10 +26,10 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=DVDD12,trim[4:0]}
-C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=trim[4:0],upper_end}
-T {6 trim units T, set from VREF} 140 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RU[10:0]
+C {lab_pin.sym} 20 -430 0 0 {name=l1 sig_type=std_logic lab=DVDD12}
+C {lab_pin.sym} 20 -370 0 0 {name=l2 sig_type=std_logic lab=upper_end}
+T {1 trim unit T, set from VREF} 140 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RU[11:0]
 w=2u
 l=72u
 model=rhigh
@@ -37,9 +38,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=upper_end,upper[9:0]}
-C {lab_pin.sym} 20 -270 0 0 {name=l4 sig_type=std_logic lab=upper[9:0],TAPF}
-T {11 units U, set from VREF} 140 -320 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -330 0 0 {name=l3 sig_type=std_logic lab=upper_end,upper[10:0]}
+C {lab_pin.sym} 20 -270 0 0 {name=l4 sig_type=std_logic lab=upper[10:0],TAPF}
+T {12 units U, set from VREF} 140 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 20 -200 0 0 {name=RH[8:0]
 w=2u
 l=72u

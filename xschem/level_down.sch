@@ -57,3 +57,18 @@ C {devices/lab_pin.sym} 860 -400 0 0 {name=l14 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {minimum lv NMOS, drives one cell input} 920 -360 0 0 0.2 0.2 {}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW1
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw1a sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw1b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -500 0 0 {name=CW2
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=lcw2a sig_type=std_logic lab=inb}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=lcw2b sig_type=std_logic lab=VSS}

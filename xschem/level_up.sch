@@ -97,3 +97,11 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW2 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW2b sig_type=std_logic lab=VSS}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW3
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw3a sig_type=std_logic lab=inb}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw3b sig_type=std_logic lab=VSS}

@@ -199,3 +199,11 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 2200 -70 0 0 {name=lwCW5 sig_type=std_logic lab=hys}
 C {devices/lab_pin.sym} 2200 -10 0 0 {name=lwCW5b sig_type=std_logic lab=VSS}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW6
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw6a sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw6b sig_type=std_logic lab=VSS}

@@ -159,3 +159,18 @@ device="wire load"}
 C {devices/lab_pin.sym} 1800 -230 0 0 {name=l200 sig_type=std_logic lab=running}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l201 sig_type=std_logic lab=VSS}
 T {estimated wire load of the timer trigger output, which fans out to three gates; the regenerative flip does not converge in ngspice without it} 1830 -220 0 0 0.2 0.2 {}
+T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
+C {capa.sym} 2600 -600 0 0 {name=CW2
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw2a sig_type=std_logic lab=READY}
+C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw2b sig_type=std_logic lab=VSS}
+C {capa.sym} 2600 -500 0 0 {name=CW3
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2600 -530 0 0 {name=lcw3a sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 2600 -470 0 0 {name=lcw3b sig_type=std_logic lab=VSS}
