@@ -6,7 +6,7 @@ reed-sentry detection delay: AVDD33 and DVDD12 falling at 100 mV/us through thei
 
 * slow falls find the thresholds, then the fast falls are timed against them
 vavdd avdd 0 pwl(0 0 20u 3.0 60u 3.0 260u 2.8 270u {vdd} 500u {vdd} 510u 2.5 540u 2.5 550u {vdd})
-vdvdd dvdd 0 pwl(0 1.1 280u 1.1 480u 1.0 490u {dvdd} 620u {dvdd} 622u 0.9 650u 0.9 652u {dvdd})
+vdvdd dvdd 0 pwl(0 0 1u 1.1 280u 1.1 480u 1.0 490u {dvdd} 620u {dvdd} 622u 0.9 650u 0.9 652u {dvdd})
 vpd pd 0 0
 vtm tm 0 0
 vtclk tclk 0 0

@@ -5,7 +5,7 @@ reed-sentry 100 us AVDD33 ramp from 0 V, then a slow fall through the falling th
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
 vavdd avdd 0 pwl(0 0 100u {vdd} 160u {vdd} 170u 3.0 370u 2.8)
-vdvdd dvdd 0 {dvdd}
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 vpd pd 0 0
 vtm tm 0 0
 vtclk tclk 0 0

@@ -9,7 +9,7 @@ vavdd avdd 0 pwl(0 0 100u {vdd} 200u {vdd} 206u 2.7 236u 2.7 242u {vdd}
 + 720u {vdd} 770u 1.5 960u 1.5 1010u {vdd} 1100u {vdd} 2100u 0 2150u 0 3150u {vdd} 3250u {vdd})
 
 * DVDD12: droop to 1.00 V, off and a 100 us ramp, droop at AVDD33 = 1.5 V
-vdvdd dvdd 0 pwl(0 {dvdd} 300u {dvdd} 310u 1.0 340u 1.0 350u {dvdd}
+vdvdd dvdd 0 pwl(0 0 1u {dvdd} 300u {dvdd} 310u 1.0 340u 1.0 350u {dvdd}
 + 500u {dvdd} 510u 0 540u 0 640u {dvdd} 850u {dvdd} 860u 1.0 880u 1.0 890u {dvdd})
 
 * PD cycle

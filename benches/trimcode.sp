@@ -5,7 +5,7 @@ reed-sentry bandgap and trim ladder through all 32 codes
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
 vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 {dvdd}
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 vpd pd 0 0
 vtm tm 0 0
 vtclk tclk 0 0

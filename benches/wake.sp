@@ -10,7 +10,7 @@ reed-sentry wake-up from PD with both rails good, and with AVDD33 under or near 
 .param pdhi={find ? 0 : dvdd}
 vavdd avdd 0 pwl(0 0 20u {vstart} 60u {vstart} 260u {find ? 2.8 : vdd}
 + 300u {find ? 2.8 : vdd} 305u {low1} 380u {low1} 385u {low2} 460u {low2} 465u {inside})
-vdvdd dvdd 0 {dvdd}
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
 * PD falls at 40 and 100 us with both rails good, then at 340, 420 and 500 us with AVDD33 low
 vpd pd 0 pwl(0 {dvdd} 40u {dvdd} 40.01u 0 80u 0 80.01u {pdhi} 100u {pdhi} 100.01u 0

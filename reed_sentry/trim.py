@@ -43,7 +43,7 @@ DECK = """reed-sentry production trim
 .param tm_level={dvdd} t4={dvdd} t3=0 t2=0 t1=0 t0=0
 
 vavdd avdd 0 pwl(0 0 20u {{va_top}} {{t_hold}} {{va_top}} {{t_end}} {{va_end}})
-vdvdd dvdd 0 pwl(0 {{dv_top}} {{td_fall}} {{dv_top}} {{td_low}} {{dv_low}} {{td_rise}} {{dv_top}})
+vdvdd dvdd 0 pwl(0 0 1u {{dv_top}} {{td_fall}} {{dv_top}} {{td_low}} {{dv_low}} {{td_rise}} {{dv_top}})
 vpd pd 0 0
 vtm tm 0 pwl(0 0 {tm_rise} 0 {tm_edge} {{tm_level}})
 vtclk tclk 0 pulse(0 {dvdd} 0.5u 10n 10n 5u 10u)

@@ -496,20 +496,16 @@ C {sg13g2_pr/npn13G2.sym} 0 600 0 0 {name=QA0
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 570 0 0 {name=l99 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 600 0 0 {name=l100 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 630 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l102 sig_type=std_logic lab=VSS}
-T {8 separate units, diode-connected so Vce = Vbe. selft=0: a unit dissipates under 1 uW (under 0.01 K of self-heating), and the model's thermal node stalls the solver at zero current} 40 580 0 0 0.2 0.2 {}
+T {8 separate units, diode-connected so Vce = Vbe} 40 580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 80 600 0 0 {name=QA1
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 570 0 0 {name=l103 sig_type=std_logic lab=na}
 C {lab_pin.sym} 60 600 0 0 {name=l104 sig_type=std_logic lab=na}
@@ -519,8 +515,6 @@ C {sg13g2_pr/npn13G2.sym} 160 600 0 0 {name=QA2
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 570 0 0 {name=l107 sig_type=std_logic lab=na}
 C {lab_pin.sym} 140 600 0 0 {name=l108 sig_type=std_logic lab=na}
@@ -530,8 +524,6 @@ C {sg13g2_pr/npn13G2.sym} 240 600 0 0 {name=QA3
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 570 0 0 {name=l111 sig_type=std_logic lab=na}
 C {lab_pin.sym} 220 600 0 0 {name=l112 sig_type=std_logic lab=na}
@@ -541,8 +533,6 @@ C {sg13g2_pr/npn13G2.sym} 320 600 0 0 {name=QA4
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 570 0 0 {name=l115 sig_type=std_logic lab=na}
 C {lab_pin.sym} 300 600 0 0 {name=l116 sig_type=std_logic lab=na}
@@ -552,8 +542,6 @@ C {sg13g2_pr/npn13G2.sym} 400 600 0 0 {name=QA5
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 570 0 0 {name=l119 sig_type=std_logic lab=na}
 C {lab_pin.sym} 380 600 0 0 {name=l120 sig_type=std_logic lab=na}
@@ -563,8 +551,6 @@ C {sg13g2_pr/npn13G2.sym} 480 600 0 0 {name=QA6
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 570 0 0 {name=l123 sig_type=std_logic lab=na}
 C {lab_pin.sym} 460 600 0 0 {name=l124 sig_type=std_logic lab=na}
@@ -574,8 +560,6 @@ C {sg13g2_pr/npn13G2.sym} 560 600 0 0 {name=QA7
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 570 0 0 {name=l127 sig_type=std_logic lab=na}
 C {lab_pin.sym} 540 600 0 0 {name=l128 sig_type=std_logic lab=na}
@@ -587,8 +571,6 @@ C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QB0
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 770 0 0 {name=l131 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 800 0 0 {name=l132 sig_type=std_logic lab=nq}
@@ -599,8 +581,6 @@ C {sg13g2_pr/npn13G2.sym} 80 800 0 0 {name=QB1
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 770 0 0 {name=l135 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 800 0 0 {name=l136 sig_type=std_logic lab=nq}
@@ -610,8 +590,6 @@ C {sg13g2_pr/npn13G2.sym} 160 800 0 0 {name=QB2
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 770 0 0 {name=l139 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 800 0 0 {name=l140 sig_type=std_logic lab=nq}
@@ -621,8 +599,6 @@ C {sg13g2_pr/npn13G2.sym} 240 800 0 0 {name=QB3
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 770 0 0 {name=l143 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 800 0 0 {name=l144 sig_type=std_logic lab=nq}
@@ -632,8 +608,6 @@ C {sg13g2_pr/npn13G2.sym} 320 800 0 0 {name=QB4
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 770 0 0 {name=l147 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 800 0 0 {name=l148 sig_type=std_logic lab=nq}
@@ -643,8 +617,6 @@ C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QB5
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 770 0 0 {name=l151 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 800 0 0 {name=l152 sig_type=std_logic lab=nq}
@@ -654,8 +626,6 @@ C {sg13g2_pr/npn13G2.sym} 480 800 0 0 {name=QB6
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 770 0 0 {name=l155 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 800 0 0 {name=l156 sig_type=std_logic lab=nq}
@@ -665,8 +635,6 @@ C {sg13g2_pr/npn13G2.sym} 560 800 0 0 {name=QB7
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 770 0 0 {name=l159 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 800 0 0 {name=l160 sig_type=std_logic lab=nq}
@@ -676,8 +644,6 @@ C {sg13g2_pr/npn13G2.sym} 640 800 0 0 {name=QB8
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 770 0 0 {name=l163 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 800 0 0 {name=l164 sig_type=std_logic lab=nq}
@@ -687,8 +653,6 @@ C {sg13g2_pr/npn13G2.sym} 720 800 0 0 {name=QB9
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 770 0 0 {name=l167 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 800 0 0 {name=l168 sig_type=std_logic lab=nq}
@@ -698,8 +662,6 @@ C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QB10
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 770 0 0 {name=l171 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 800 0 0 {name=l172 sig_type=std_logic lab=nq}
@@ -709,8 +671,6 @@ C {sg13g2_pr/npn13G2.sym} 880 800 0 0 {name=QB11
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 770 0 0 {name=l175 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 800 0 0 {name=l176 sig_type=std_logic lab=nq}
@@ -720,8 +680,6 @@ C {sg13g2_pr/npn13G2.sym} 960 800 0 0 {name=QB12
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 770 0 0 {name=l179 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 800 0 0 {name=l180 sig_type=std_logic lab=nq}
@@ -731,8 +689,6 @@ C {sg13g2_pr/npn13G2.sym} 1040 800 0 0 {name=QB13
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 770 0 0 {name=l183 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 800 0 0 {name=l184 sig_type=std_logic lab=nq}
@@ -742,8 +698,6 @@ C {sg13g2_pr/npn13G2.sym} 1120 800 0 0 {name=QB14
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 770 0 0 {name=l187 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 800 0 0 {name=l188 sig_type=std_logic lab=nq}
@@ -753,8 +707,6 @@ C {sg13g2_pr/npn13G2.sym} 1200 800 0 0 {name=QB15
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 770 0 0 {name=l191 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 800 0 0 {name=l192 sig_type=std_logic lab=nq}
@@ -764,8 +716,6 @@ C {sg13g2_pr/npn13G2.sym} 0 950 0 0 {name=QB16
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 920 0 0 {name=l195 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 950 0 0 {name=l196 sig_type=std_logic lab=nq}
@@ -775,8 +725,6 @@ C {sg13g2_pr/npn13G2.sym} 80 950 0 0 {name=QB17
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 920 0 0 {name=l199 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 950 0 0 {name=l200 sig_type=std_logic lab=nq}
@@ -786,8 +734,6 @@ C {sg13g2_pr/npn13G2.sym} 160 950 0 0 {name=QB18
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 920 0 0 {name=l203 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 950 0 0 {name=l204 sig_type=std_logic lab=nq}
@@ -797,8 +743,6 @@ C {sg13g2_pr/npn13G2.sym} 240 950 0 0 {name=QB19
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 920 0 0 {name=l207 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 950 0 0 {name=l208 sig_type=std_logic lab=nq}
@@ -808,8 +752,6 @@ C {sg13g2_pr/npn13G2.sym} 320 950 0 0 {name=QB20
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 920 0 0 {name=l211 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 950 0 0 {name=l212 sig_type=std_logic lab=nq}
@@ -819,8 +761,6 @@ C {sg13g2_pr/npn13G2.sym} 400 950 0 0 {name=QB21
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 920 0 0 {name=l215 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 950 0 0 {name=l216 sig_type=std_logic lab=nq}
@@ -830,8 +770,6 @@ C {sg13g2_pr/npn13G2.sym} 480 950 0 0 {name=QB22
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 920 0 0 {name=l219 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 950 0 0 {name=l220 sig_type=std_logic lab=nq}
@@ -841,8 +779,6 @@ C {sg13g2_pr/npn13G2.sym} 560 950 0 0 {name=QB23
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 920 0 0 {name=l223 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 950 0 0 {name=l224 sig_type=std_logic lab=nq}
@@ -852,8 +788,6 @@ C {sg13g2_pr/npn13G2.sym} 640 950 0 0 {name=QB24
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 920 0 0 {name=l227 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 950 0 0 {name=l228 sig_type=std_logic lab=nq}
@@ -863,8 +797,6 @@ C {sg13g2_pr/npn13G2.sym} 720 950 0 0 {name=QB25
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 920 0 0 {name=l231 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 950 0 0 {name=l232 sig_type=std_logic lab=nq}
@@ -874,8 +806,6 @@ C {sg13g2_pr/npn13G2.sym} 800 950 0 0 {name=QB26
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 920 0 0 {name=l235 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 950 0 0 {name=l236 sig_type=std_logic lab=nq}
@@ -885,8 +815,6 @@ C {sg13g2_pr/npn13G2.sym} 880 950 0 0 {name=QB27
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 920 0 0 {name=l239 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 950 0 0 {name=l240 sig_type=std_logic lab=nq}
@@ -896,8 +824,6 @@ C {sg13g2_pr/npn13G2.sym} 960 950 0 0 {name=QB28
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 920 0 0 {name=l243 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 950 0 0 {name=l244 sig_type=std_logic lab=nq}
@@ -907,8 +833,6 @@ C {sg13g2_pr/npn13G2.sym} 1040 950 0 0 {name=QB29
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 920 0 0 {name=l247 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 950 0 0 {name=l248 sig_type=std_logic lab=nq}
@@ -918,8 +842,6 @@ C {sg13g2_pr/npn13G2.sym} 1120 950 0 0 {name=QB30
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 920 0 0 {name=l251 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 950 0 0 {name=l252 sig_type=std_logic lab=nq}
@@ -929,8 +851,6 @@ C {sg13g2_pr/npn13G2.sym} 1200 950 0 0 {name=QB31
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 920 0 0 {name=l255 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 950 0 0 {name=l256 sig_type=std_logic lab=nq}
@@ -940,8 +860,6 @@ C {sg13g2_pr/npn13G2.sym} 0 1100 0 0 {name=QB32
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 1070 0 0 {name=l259 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 1100 0 0 {name=l260 sig_type=std_logic lab=nq}
@@ -951,8 +869,6 @@ C {sg13g2_pr/npn13G2.sym} 80 1100 0 0 {name=QB33
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 1070 0 0 {name=l263 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 1100 0 0 {name=l264 sig_type=std_logic lab=nq}
@@ -962,8 +878,6 @@ C {sg13g2_pr/npn13G2.sym} 160 1100 0 0 {name=QB34
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 1070 0 0 {name=l267 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 1100 0 0 {name=l268 sig_type=std_logic lab=nq}
@@ -973,8 +887,6 @@ C {sg13g2_pr/npn13G2.sym} 240 1100 0 0 {name=QB35
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 1070 0 0 {name=l271 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 1100 0 0 {name=l272 sig_type=std_logic lab=nq}
@@ -984,8 +896,6 @@ C {sg13g2_pr/npn13G2.sym} 320 1100 0 0 {name=QB36
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 1070 0 0 {name=l275 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 1100 0 0 {name=l276 sig_type=std_logic lab=nq}
@@ -995,8 +905,6 @@ C {sg13g2_pr/npn13G2.sym} 400 1100 0 0 {name=QB37
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 1070 0 0 {name=l279 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 1100 0 0 {name=l280 sig_type=std_logic lab=nq}
@@ -1006,8 +914,6 @@ C {sg13g2_pr/npn13G2.sym} 480 1100 0 0 {name=QB38
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 1070 0 0 {name=l283 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 1100 0 0 {name=l284 sig_type=std_logic lab=nq}
@@ -1017,8 +923,6 @@ C {sg13g2_pr/npn13G2.sym} 560 1100 0 0 {name=QB39
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 1070 0 0 {name=l287 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 1100 0 0 {name=l288 sig_type=std_logic lab=nq}
@@ -1028,8 +932,6 @@ C {sg13g2_pr/npn13G2.sym} 640 1100 0 0 {name=QB40
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 1070 0 0 {name=l291 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 1100 0 0 {name=l292 sig_type=std_logic lab=nq}
@@ -1039,8 +941,6 @@ C {sg13g2_pr/npn13G2.sym} 720 1100 0 0 {name=QB41
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 1070 0 0 {name=l295 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 1100 0 0 {name=l296 sig_type=std_logic lab=nq}
@@ -1050,8 +950,6 @@ C {sg13g2_pr/npn13G2.sym} 800 1100 0 0 {name=QB42
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 1070 0 0 {name=l299 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 1100 0 0 {name=l300 sig_type=std_logic lab=nq}
@@ -1061,8 +959,6 @@ C {sg13g2_pr/npn13G2.sym} 880 1100 0 0 {name=QB43
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 1070 0 0 {name=l303 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 1100 0 0 {name=l304 sig_type=std_logic lab=nq}
@@ -1072,8 +968,6 @@ C {sg13g2_pr/npn13G2.sym} 960 1100 0 0 {name=QB44
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 1070 0 0 {name=l307 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 1100 0 0 {name=l308 sig_type=std_logic lab=nq}
@@ -1083,8 +977,6 @@ C {sg13g2_pr/npn13G2.sym} 1040 1100 0 0 {name=QB45
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 1070 0 0 {name=l311 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 1100 0 0 {name=l312 sig_type=std_logic lab=nq}
@@ -1094,8 +986,6 @@ C {sg13g2_pr/npn13G2.sym} 1120 1100 0 0 {name=QB46
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 1070 0 0 {name=l315 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 1100 0 0 {name=l316 sig_type=std_logic lab=nq}
@@ -1105,8 +995,6 @@ C {sg13g2_pr/npn13G2.sym} 1200 1100 0 0 {name=QB47
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 1070 0 0 {name=l319 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 1100 0 0 {name=l320 sig_type=std_logic lab=nq}
@@ -1116,8 +1004,6 @@ C {sg13g2_pr/npn13G2.sym} 0 1250 0 0 {name=QB48
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 20 1220 0 0 {name=l323 sig_type=std_logic lab=nq}
 C {lab_pin.sym} -20 1250 0 0 {name=l324 sig_type=std_logic lab=nq}
@@ -1127,8 +1013,6 @@ C {sg13g2_pr/npn13G2.sym} 80 1250 0 0 {name=QB49
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 100 1220 0 0 {name=l327 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 60 1250 0 0 {name=l328 sig_type=std_logic lab=nq}
@@ -1138,8 +1022,6 @@ C {sg13g2_pr/npn13G2.sym} 160 1250 0 0 {name=QB50
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 180 1220 0 0 {name=l331 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 140 1250 0 0 {name=l332 sig_type=std_logic lab=nq}
@@ -1149,8 +1031,6 @@ C {sg13g2_pr/npn13G2.sym} 240 1250 0 0 {name=QB51
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 260 1220 0 0 {name=l335 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 220 1250 0 0 {name=l336 sig_type=std_logic lab=nq}
@@ -1160,8 +1040,6 @@ C {sg13g2_pr/npn13G2.sym} 320 1250 0 0 {name=QB52
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 340 1220 0 0 {name=l339 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 300 1250 0 0 {name=l340 sig_type=std_logic lab=nq}
@@ -1171,8 +1049,6 @@ C {sg13g2_pr/npn13G2.sym} 400 1250 0 0 {name=QB53
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 420 1220 0 0 {name=l343 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 380 1250 0 0 {name=l344 sig_type=std_logic lab=nq}
@@ -1182,8 +1058,6 @@ C {sg13g2_pr/npn13G2.sym} 480 1250 0 0 {name=QB54
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 500 1220 0 0 {name=l347 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 460 1250 0 0 {name=l348 sig_type=std_logic lab=nq}
@@ -1193,8 +1067,6 @@ C {sg13g2_pr/npn13G2.sym} 560 1250 0 0 {name=QB55
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 580 1220 0 0 {name=l351 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 540 1250 0 0 {name=l352 sig_type=std_logic lab=nq}
@@ -1204,8 +1076,6 @@ C {sg13g2_pr/npn13G2.sym} 640 1250 0 0 {name=QB56
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 660 1220 0 0 {name=l355 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 620 1250 0 0 {name=l356 sig_type=std_logic lab=nq}
@@ -1215,8 +1085,6 @@ C {sg13g2_pr/npn13G2.sym} 720 1250 0 0 {name=QB57
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 740 1220 0 0 {name=l359 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 700 1250 0 0 {name=l360 sig_type=std_logic lab=nq}
@@ -1226,8 +1094,6 @@ C {sg13g2_pr/npn13G2.sym} 800 1250 0 0 {name=QB58
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 820 1220 0 0 {name=l363 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 780 1250 0 0 {name=l364 sig_type=std_logic lab=nq}
@@ -1237,8 +1103,6 @@ C {sg13g2_pr/npn13G2.sym} 880 1250 0 0 {name=QB59
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 900 1220 0 0 {name=l367 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 860 1250 0 0 {name=l368 sig_type=std_logic lab=nq}
@@ -1248,8 +1112,6 @@ C {sg13g2_pr/npn13G2.sym} 960 1250 0 0 {name=QB60
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 980 1220 0 0 {name=l371 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 940 1250 0 0 {name=l372 sig_type=std_logic lab=nq}
@@ -1259,8 +1121,6 @@ C {sg13g2_pr/npn13G2.sym} 1040 1250 0 0 {name=QB61
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1060 1220 0 0 {name=l375 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1020 1250 0 0 {name=l376 sig_type=std_logic lab=nq}
@@ -1270,8 +1130,6 @@ C {sg13g2_pr/npn13G2.sym} 1120 1250 0 0 {name=QB62
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1140 1220 0 0 {name=l379 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1100 1250 0 0 {name=l380 sig_type=std_logic lab=nq}
@@ -1281,8 +1139,6 @@ C {sg13g2_pr/npn13G2.sym} 1200 1250 0 0 {name=QB63
 model=npn13G2
 spiceprefix=X
 Nx=1
-selft=0
-format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"
 }
 C {lab_pin.sym} 1220 1220 0 0 {name=l383 sig_type=std_logic lab=nq}
 C {lab_pin.sym} 1180 1250 0 0 {name=l384 sig_type=std_logic lab=nq}
