@@ -9,7 +9,7 @@ cdec avdd33 0 10p
 rpd avdd33 pdb33 1k
 rpdn pd33 0 1k
 
-xbias avdd33 0 pd33 pdb33 vbp vbn bias
+xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias
 xbg avdd33 0 pd33 pdb33 vbp vbg amp gate bandgap
 lbreak amp gate 1e6
 cinject inject gate 1

@@ -4,7 +4,8 @@ reed-sentry 100 us AVDD33 ramp from 0 V, then a slow fall through the falling th
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
-vavdd avdd 0 pwl(0 0 100u {vdd} 160u {vdd} 170u 3.0 370u 2.8)
+* DVDD12 is up before AVDD33 starts its 100 us ramp from 0 V
+vavdd avdd 0 pwl(0 0 2u 0 102u {vdd} 160u {vdd} 170u 3.0 370u 2.8)
 vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 vpd pd 0 0
 vtm tm 0 0
@@ -20,10 +21,10 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 
 .control
 set num_threads=1
-save v(xf.avdd33) v(rstn) v(xf.xdut.cmp33)
+save v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.cmp33)
 tran 0.1u 370u 0 1u
 set wr_singlescale
 set wr_vecnames
-wrdata ramp.txt v(xf.avdd33) v(rstn) v(xf.xdut.cmp33)
+wrdata ramp.txt v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.cmp33)
 .endc
 .end

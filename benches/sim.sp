@@ -26,10 +26,12 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
+* The step stays at 0.2 us or less, so that the clamp's trip on the 1 ms ramp
+* down is taken in small steps.
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 3250u 0 1u
+tran 0.1u 3250u 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata sim.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)

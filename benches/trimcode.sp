@@ -1,31 +1,52 @@
 reed-sentry bandgap and trim ladder through all 32 codes
-.include $ROOT/spice/trim_sar.spice
-.include $ROOT/spice/reed_sentry.spice
-.include $ROOT/benches/macro_fixture.spi
-.model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
+* The code inputs count in binary, one code every 10 us from 20 us on, at
+* AVDD33 levels as level_up drives them. Both comparators load VREF.
 
-vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vpd pd 0 0
-vtm tm 0 0
-vtclk tclk 0 0
+vsup sup 0 pwl(0 0 3u {vdd})
+rsup sup avdd33 10
+cdec avdd33 0 10p
+vpd pd33_src 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
+vpdb pdb33_src 0 pwl(0 0 5u 0 5.01u {vdd})
+rpd pd33_src pd33 1k
+rpdb pdb33_src pdb33 1k
 
-* a binary count, one code every 20 us from 40 us on
-vtrim0 trim0 0 pulse(0 {dvdd} 60u 10n 10n 20u 40u)
-vtrim1 trim1 0 pulse(0 {dvdd} 80u 10n 10n 40u 80u)
-vtrim2 trim2 0 pulse(0 {dvdd} 120u 10n 10n 80u 160u)
-vtrim3 trim3 0 pulse(0 {dvdd} 200u 10n 10n 160u 320u)
-vtrim4 trim4 0 pulse(0 {dvdd} 360u 10n 10n 320u 640u)
+xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias
+xbg avdd33 0 pd33 pdb33 vbp vbg amp amp bandgap
 
-xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
-+ macro_fixture
+vc0 c0_src 0 pulse(0 {vdd} 30u 5n 5n 10u 20u)
+vc1 c1_src 0 pulse(0 {vdd} 40u 5n 5n 20u 40u)
+vc2 c2_src 0 pulse(0 {vdd} 60u 5n 5n 40u 80u)
+vc3 c3_src 0 pulse(0 {vdd} 100u 5n 5n 80u 160u)
+vc4 c4_src 0 pulse(0 {vdd} 180u 5n 5n 160u 320u)
+vcb0 cb0_src 0 pulse({vdd} 0 30u 5n 5n 10u 20u)
+vcb1 cb1_src 0 pulse({vdd} 0 40u 5n 5n 20u 40u)
+vcb2 cb2_src 0 pulse({vdd} 0 60u 5n 5n 40u 80u)
+vcb3 cb3_src 0 pulse({vdd} 0 100u 5n 5n 80u 160u)
+vcb4 cb4_src 0 pulse({vdd} 0 180u 5n 5n 160u 320u)
+rc0 c0_src c0 1k
+rc1 c1_src c1 1k
+rc2 c2_src c2 1k
+rc3 c3_src c3 1k
+rc4 c4_src c4 1k
+rcb0 cb0_src cb0 1k
+rcb1 cb1_src cb1 1k
+rcb2 cb2_src cb2 1k
+rcb3 cb3_src cb3 1k
+rcb4 cb4_src cb4 1k
+xladder avdd33 0 vbg c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 vref trim_ladder
+
+* both comparators on VREF, their taps held above it
+rtop avdd33 tap 5.1meg
+rbot tap 0 1meg
+xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
+xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 
 .control
 set num_threads=1
-save v(xf.xdut.vref) v(xf.xdut.vbg) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
-tran 0.1u 680u 0 1u
+save v(vref) v(vbg) v(c0) v(c1) v(c2) v(c3) v(c4)
+tran 0.1u 340u 0 0.5u
 set wr_singlescale
 set wr_vecnames
-wrdata trimcode.txt v(xf.xdut.vref) v(xf.xdut.vbg) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrdata trimcode.txt v(vref) v(vbg) v(c0) v(c1) v(c2) v(c3) v(c4)
 .endc
 .end

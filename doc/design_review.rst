@@ -123,3 +123,42 @@ brings it; those parts are on the pending list.
      - minor
      - TCODE is final eight TCLK edges after TM rises.
      - trim bench; sar_bench (not built yet).
+
+A second reading of the plan added two cases, each worked by hand before
+anything was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The bandgap had no start-up of its own. With VBG near 0 V the npn
+       units carry no current, both amplifier inputs are equal and an offset
+       of 2 mV the wrong way can hold VBG at zero. The hold ends, VREF is near
+       zero, both comparators report good and RSTn rises on a low rail.
+     - serious
+     - The bandgap carries a start-up branch that holds the amplifier output
+       low, so that the output device lifts VBG until the npn branches conduct
+       (about 0.6 V), and then draws nothing. POR and PD preset it, so every
+       wake-up and every release of the clamp kicks it.
+     - the bandgap start-up design bench at every corner, with a +-10 mV
+       amplifier offset in a bench-only copy. A whole-macro wake with the
+       offset forced at every corner is not built yet and is on the pending
+       list.
+   * - 16
+     - BOD12 reported a good core rail as low while AVDD33 sat between 1.5 V
+       and the clamp's release (about 1.8 V in the plan), and the sim bench
+       took its expected states from the same table, so it could not see it.
+     - serious
+     - The clamp releases below 1.5 V: 1.35, 1.48 and 1.17 V on 1 ms ramps at
+       tt, slow_cold and fast_hot (clamp design bench). The expected BOD12
+       state between 1.5 and 2.0 V is counted apart in the sim bench, which
+       holds AVDD33 at 1.5 V with DVDD12 good and then drooping.
+     - sim bench, the project's own row bod12_at_low_avdd33. On a 100 us ramp
+       at slow_cold the clamp releases at 1.54 V, so that corner may still
+       miss.

@@ -51,7 +51,11 @@ def ramp(folder):
     waves = read_wrdata(folder / "ramp.txt")
     time, avdd = waves["time"], pick(waves, "xf.avdd33")
     threshold, _ = measure.trip_level(time, avdd, pick(waves, "xf.xdut.cmp33"), "fall", start=170e-6)
-    below = (time < 160e-6) & (avdd < threshold)
+    # the row holds while DVDD12 is at its level, 1.08 V or above
+    powered = pick(waves, "xf.dvdd12") > 0.99 * corner_dvdd()
+    below = (time < 160e-6) & (avdd < threshold) & powered
+    if not below.any():
+        raise SystemExit("no sample of the ramp lies below the threshold with DVDD12 up")
     print(f"vth33_fall = {threshold:.5f}")
     print(f"rstn_high_below_v = {max(0.0, float(pick(waves, 'rstn')[below].max())):.4g}")
 
@@ -143,10 +147,10 @@ def iq(folder):
 
 def trim_codes(folder):
     waves = read_wrdata(folder / "trimcode.txt")
-    dvdd = corner_dvdd()
-    bits = [pick(waves, f"trim{index}") for index in range(5)]
-    levels = trimcode.sample_codes(waves["time"], pick(waves, "xf.xdut.vref"), bits,
-                                   0.5 * dvdd, start=40e-6, period=20e-6)
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    bits = [pick(waves, f"c{index}") for index in range(5)]
+    levels = trimcode.sample_codes(waves["time"], pick(waves, "vref"), bits,
+                                   0.5 * vdd, start=20e-6, period=10e-6)
     figures = trimcode.figures(levels)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")

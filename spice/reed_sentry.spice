@@ -12,9 +12,9 @@ xuc2 AVDD33 DVDD12 VSS code2 c33_2 cb33_2 level_up
 xuc1 AVDD33 DVDD12 VSS code1 c33_1 cb33_1 level_up
 xuc0 AVDD33 DVDD12 VSS code0 c33_0 cb33_0 level_up
 
-* reference, held off below the clamp's level as in power-down
-xbias AVDD33 VSS por porb vbp vbn bias
-xbg AVDD33 VSS por porb vbp vbg bg_amp bg_amp bandgap
+* reference
+xbias AVDD33 VSS pd33 pdb33 vbp vbn porb bias
+xbg AVDD33 VSS pd33 pdb33 vbp vbg bg_amp bg_amp bandgap
 xladder AVDD33 VSS vbg c33_0 c33_1 c33_2 c33_3 c33_4 cb33_0 cb33_1 cb33_2 cb33_3 cb33_4 vref
 + trim_ladder
 

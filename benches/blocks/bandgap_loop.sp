@@ -15,7 +15,7 @@ Vpdb PDB33 0 {vdd}
 * The bias cell feeds VBP, as in bandgap_temp: Mload must follow the branch
 * current. With a fixed 250 nA unit instead, fast_hot still shows 95 degrees
 * but only 18 dB of loop gain, because Mout is starved.
-Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
+Xbias AVDD33 0 PD33 PDB33 VBP VBN PDB33 bias
 Vpl pl_drain 0 0
 Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=10
 Vnl nl_drain 0 0.8

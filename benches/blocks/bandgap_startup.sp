@@ -145,7 +145,7 @@ Vi_bias AVDD33 avdd_bias 0
 Vi_bg AVDD33 avdd_bg 0
 Vi_ladder VBG vbg_ladder 0
 
-Xbias avdd_bias 0 PD33 PDB33 VBP VBN bias
+Xbias avdd_bias 0 PD33 PDB33 VBP VBN PDB33 bias
 Xbg avdd_bg 0 PD33 PDB33 VBP VBG bandgap_offset offset={offset}
 
 * a measured PMOS unit and the rest of the macro's gate load on VBP and VBN

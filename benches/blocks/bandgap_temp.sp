@@ -18,7 +18,7 @@ Rpdb pdb_src PDB33 1k
 * has to follow the branch current, and only the bias cell's IU does (both go
 * as T/R of rppd). With a fixed 250 nA, Mload covers the load at fast_hot and
 * 85 C by only about 0.1 uA, and VBG sags by 4 mV.
-Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
+Xbias AVDD33 0 PD33 PDB33 VBP VBN PDB33 bias
 Vpl pl_drain 0 0
 Xpl pl_drain VBP AVDD33 AVDD33 sg13_hv_pmos w=4u l=4u ng=1 m=10
 Vnl nl_drain 0 0.8

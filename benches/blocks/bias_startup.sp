@@ -16,7 +16,7 @@ Bpdb pdb_src 0 v=v(AVDD33)*(1-v(pdl))
 Rpd pd_src PD33 1k
 Rpdb pdb_src PDB33 1k
 
-Xbias AVDD33 0 PD33 PDB33 VBP VBN bias
+Xbias AVDD33 0 PD33 PDB33 VBP VBN PDB33 bias
 
 * one measured unit on each line
 * The unit currents are read across 100 kOhm. The branch current of a voltage

@@ -15,7 +15,11 @@ The internal nodes of those loops carried only the gates and drains of
 not follow it even at the smallest step. Two identical timers flipping in the
 same step made it worse. The solver options we tried (KLU, rshunt, cshunt,
 gmin, abstol, reltol 1e-3) only moved the failure, and KLU brought failures
-of its own in the small deck.
+of its own in the small deck. Turning the npn13G2 self-heating off
+(selft=0) was tried too, because the solver always named an npn13G2 unit.
+It made things worse: with it, a 100 us ramp stopped at the end of the
+start-up hold, and with the kit's default it ran through. The units keep
+the kit's thermal network.
 
 ## Fix
 Every node inside a regenerative loop now carries an estimated wire load,

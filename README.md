@@ -1,0 +1,85 @@
+# reed-sentry
+
+reed-sentry is a trimmed supply-supervisor hard macro in IHP SG13G2 for an
+optical-link transceiver. It watches the 3.3 V I/O rail (AVDD33) and the 1.2 V
+core rail (DVDD12), and holds RSTn asserted while either rail is low, while PD
+is high, or while the macro has not finished waking up. Its main figure is a
+2.90 V falling AVDD33 threshold, held to +-43 mV over 0 to 85 C after one trim
+at 27 C.
+
+Each comparator's own output picks the tap of its rail divider that it
+compares, so the hysteresis is set by a ratio of rhigh resistors and not by
+device skew. The trim is a resistor ratio after the bandgap, so its step does
+not move with temperature or process.
+
+## Block diagram
+
+```
+ AVDD33 ─► divider_avdd ─ TAPF/TAPR ─► comparator ─► deglitch ─┐     level_down (DVDD12)
+                ▲ tap select ◄──────────────┘                  ├─ good, ready ─► RSTn
+ DVDD12 ─► divider_dvdd ─ TAPF/TAPR ─► comparator ─► deglitch ─┘             ─► BOD33, BOD12
+                ▲ tap select ◄──────────────┘    ▲ VREF
+ bias ─► bandgap (npn13G2 8:64) ─ VBG ─► trim_ladder ◄─ code[4:0] ◄─ level_up ◄─ PD, TM
+ power_on_clamp ─ POR ─► bias and bandgap held off, startup_hold ─ HOLD ─► taps and deglitch
+ trim_sar (d_cosim, DVDD12 domain): TM ? search : TRIM ─► code[4:0], result ─► TCODE[4:0]
+```
+
+Everything left of level_down runs on AVDD33 with sg13_hv devices. The leaf
+cells are xschem schematics in `xschem/`, the top level `spice/reed_sentry.spice`
+only wires them with a few kit logic cells, and `rtl/trim_sar.sv` is the trim
+search, run in ngspice through d_cosim and Verilator.
+
+## Pins
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| AVDD33 | supply | in | 3.3 V rail, watched and used, 0 to 3.63 V |
+| DVDD12 | supply | in | 1.2 V rail, watched, 1.08 to 1.32 V in use |
+| VSS | ground | in | common ground |
+| PD | 1.2 V | in | high: everything off but leakage, dividers open, RSTn asserted |
+| TRIM[4:0] | 1.2 V | in | fused trim code, used while TM is low |
+| TM | 1.2 V | in | trim mode: falling taps held, the search drives the trim |
+| TCLK | 1.2 V | in | search clock, 100 kHz or slower |
+| TCODE[4:0] | 1.2 V | out | search result, valid eight TCLK edges after TM rises |
+| RSTn | 1.2 V | out | low while either rail is low, PD is high or the macro is not ready |
+| BOD33, BOD12 | 1.2 V | out | high while that rail is low or the macro is not ready |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Sign-off needs the `signoff` command on PATH, with ngspice, xschem, Verilator
+and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that the items in
+`signoff/pending` are still open.
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make sim CORNER=tt    # the whole macro on transistors: ramps, brown-out dip, DVDD12 droop, PD cycle
+make test             # pytest, then signoff run on every configuration in signoff/
+```
+
+| Command | What it does |
+|---|---|
+| `make sim CORNER=tt` | sim bench at one corner, and a plot in build/plots/ |
+| `make trim CORNER=tt SEED=7` | the production trim of one mismatch sample: prints TCODE and the trimmed threshold at 0, 27 and 85 C |
+| `make signoff` | `signoff run` on every configuration in signoff/ |
+| `make test` | the Python tests, then `make signoff` |
+| `make block DECK=benches/blocks/X.sp CORNER=tt` | one design bench of a leaf cell |
+
+Corners are tt (27 C, 3.3 V, DVDD12 1.2 V), slow_cold (ss, 0 C, 3.135 V,
+1.08 V, resistors, capacitors and npn at wcs) and fast_hot (ff, 85 C, 3.63 V,
+1.32 V, bcs). `make layout`, `make lvs`, `make pex`, `make ramps` and
+`make datasheet` are not built yet and stop with a message.
+
+The Python packages used are numpy, scipy, matplotlib and pytest, installed by
+`.ci/run`.
+
+## Further reading
+
+- `doc/design_review.rst`: the faults found in the plan, and the runs that cover them
+- `doc/failures/`: design failures met on the way, with cause and fix
+- `signoff/pending`: what is not met or not built yet
