@@ -29,7 +29,7 @@ rcb0 avdd33 cb0 1k
 xladder avdd33 0 vbg c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 vref trim_ladder
 
 * both comparators on VREF, their taps held above it
-rtop avdd33 tap 5.1meg
+rtop avdd33 tap 4.1meg
 rbot tap 0 1meg
 xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
 xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
