@@ -46,7 +46,39 @@ search, run in ngspice through d_cosim and Verilator.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic netlists (leaf cells with estimated
+wire loads), simulated in ngspice by `signoff sim signoff/reed_sentry.toml BENCH
+--corner tt` on this revision, one bench at a time. Nothing is drawn or
+extracted yet, and no figure comes from a model. The trim rows come from the
+whole `signoff run` with 12 mismatch samples a corner. `signoff run` writes the
+full table for every corner to build/signoff/reed_sentry/spec/table.md.
+
+| Figure | Limit | tt (schematic) | Bench |
+|---|---|---|---|
+| Wrong output states, whole macro | 0 | 0 of 73049 judged samples | sim |
+| BOD12 errors with AVDD33 from 1.5 to 2.0 V | 0 | 0 | sim |
+| AVDD33 falling threshold after trim, 0 / 27 / 85 C | 2.857 to 2.943 V | 2.884 to 2.909 V over the samples that ran, every corner | trim |
+| DVDD12 falling threshold after trim | 1.020 to 1.080 V | 1.037 to 1.050 V, every corner | trim |
+| DVDD12 rising threshold after trim | at most 1.080 V | 1.047 to 1.060 V, every corner | trim |
+| AVDD33 threshold before trim (stretch) | 2.813 to 2.987 V | 2.805 to 3.043 V | trim |
+| AVDD33 hysteresis | 40 to 80 mV | 60.6 mV | thresh |
+| Largest trim step at 2.90 V | at most 10 mV | 9.88 mV (12 samples) | trimcode |
+| Trim range down / up | at least 5 % | 5.17 % / 5.17 % (12 samples) | trimcode |
+| Highest RSTn below the falling threshold, 100 us ramp | at most 0.1 V | 21 uV | ramp |
+| Wake-up, PD falling to RSTn released | at most 20 us | 7.6 us | wake |
+| Highest RSTn after a wake with AVDD33 low | at most 0.1 V | 19 uV | wake |
+| Bias and bandgap settled after PD falls | at most 20 us | 1.9 us and 6.0 us | wake |
+| Detection delay, AVDD33 / DVDD12 at 100 mV/us | at most 5 us | 3.5 us / 2.5 us | detect |
+| Bandgap loop phase margin | at least 45 deg | 106 deg | loop |
+| Quiescent current, both rails | at most 20 uA | 10.0 uA | iq |
+| Power-down current | at most 100 nA | 3.4 nA | iq |
+
+The trim figures are those of the samples whose transient ran to the end;
+ngspice stops with "Timestep too small" in several samples at every corner, so
+those rows stay open (signoff/pending). The untrimmed spread is wider than the
+stretch row because the bandgap amplifier's offset reaches VBG with a gain of
+about 10. `doc/plots/sim_tt.png` shows the sim bench at tt, drawn from its
+waveform by `python3 -m reed_sentry.plots sim`.
 
 ## Commands
 
