@@ -6,7 +6,7 @@ reed-sentry thresholds and hysteresis at TRIM = 10000: slow ramps of both rails
 
 * The same sweeps are repeated with TM high, where the comparators have no
 * hysteresis, to measure the lag of the ramps and remove it.
-vavdd avdd 0 pwl(0 0 20u 3.05 60u 3.05 310u 2.8 560u 3.05 980u 3.05 1230u 2.8 1480u 3.05)
+vavdd avdd 0 pwl(0 0 20u {vdd} 40u {vdd} 50u 3.05 60u 3.05 310u 2.8 560u 3.05 980u 3.05 1230u 2.8 1480u 3.05)
 vdvdd dvdd 0 pwl(0 0 1u 1.1 560u 1.1 760u 1.0 960u 1.1 1480u 1.1 1680u 1.0 1880u 1.1)
 vpd pd 0 0
 vtm tm 0 pwl(0 0 970u 0 970.01u {dvdd})
