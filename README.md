@@ -72,6 +72,7 @@ full table for every corner to build/signoff/reed_sentry/spec/table.md.
 | Bandgap loop phase margin | at least 45 deg | 106 deg | loop |
 | Quiescent current, both rails | at most 20 uA | 10.0 uA | iq |
 | Power-down current | at most 100 nA | 3.4 nA | iq |
+| Power-down current at fast_hot (stretch) | at most 30 nA | 665 nA at fast_hot, missed | iq |
 
 The trim figures are those of the samples whose transient ran to the end;
 ngspice stops with "Timestep too small" in several samples at every corner, so
