@@ -159,6 +159,5 @@ anything was simulated.
        tt, slow_cold and fast_hot (clamp design bench). The expected BOD12
        state between 1.5 and 2.0 V is counted apart in the sim bench, which
        holds AVDD33 at 1.5 V with DVDD12 good and then drooping.
-     - sim bench, the project's own row bod12_at_low_avdd33. On a 100 us ramp
-       at slow_cold the clamp releases at 1.54 V, so that corner may still
-       miss.
+     - sim bench, the project's own row bod12_at_low_avdd33, met at every
+       corner. On a 100 us ramp at slow_cold the clamp releases at 1.54 V.

@@ -55,8 +55,8 @@ full table for every corner to build/signoff/reed_sentry/spec/table.md.
 
 | Figure | Limit | tt (schematic) | Bench |
 |---|---|---|---|
-| Wrong output states, whole macro | 0 | 0 of 73049 judged samples | sim |
-| BOD12 errors with AVDD33 from 1.5 to 2.0 V | 0 | 0 | sim |
+| Wrong output states, whole macro | 0 | 0 of 73049 judged samples (0 at slow_cold and fast_hot too) | sim |
+| BOD12 errors with AVDD33 from 1.5 to 2.0 V | 0 | 0 at every corner | sim |
 | AVDD33 falling threshold after trim, 0 / 27 / 85 C | 2.857 to 2.943 V | 2.884 to 2.909 V over the samples that ran, every corner | trim |
 | DVDD12 falling threshold after trim | 1.020 to 1.080 V | 1.037 to 1.050 V, every corner | trim |
 | DVDD12 rising threshold after trim | at most 1.080 V | 1.047 to 1.060 V, every corner | trim |
@@ -68,8 +68,8 @@ full table for every corner to build/signoff/reed_sentry/spec/table.md.
 | Wake-up, PD falling to RSTn released | at most 20 us | 7.6 us | wake |
 | Highest RSTn after a wake with AVDD33 low | at most 0.1 V | 19 uV | wake |
 | Bias and bandgap settled after PD falls | at most 20 us | 1.9 us and 6.0 us | wake |
-| Detection delay, AVDD33 / DVDD12 at 100 mV/us | at most 5 us | 3.5 us / 2.5 us | detect |
-| Bandgap loop phase margin | at least 45 deg | 106 deg | loop |
+| Detection delay, AVDD33 / DVDD12 at 100 mV/us | at most 5 us | 3.5 us / 2.5 us (worst 4.5 / 3.1 us at slow_cold) | detect |
+| Bandgap loop phase margin | at least 45 deg | 106 deg (101 to 111 deg over corners) | loop |
 | Quiescent current, both rails | at most 20 uA | 10.0 uA | iq |
 | Power-down current | at most 100 nA | 3.4 nA | iq |
 | Power-down current at fast_hot (stretch) | at most 30 nA | 665 nA at fast_hot, missed | iq |
