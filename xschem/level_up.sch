@@ -7,9 +7,12 @@ E {}
 C {devices/iopin.sym} -200 -400 0 0 {name=p1 lab=AVDD33}
 C {devices/iopin.sym} -200 -370 0 0 {name=p2 lab=DVDD12}
 C {devices/iopin.sym} -200 -340 0 0 {name=p3 lab=VSS}
-C {devices/ipin.sym} -200 -310 0 0 {name=p4 lab=IN}
-C {devices/opin.sym} -200 -280 0 0 {name=p5 lab=OUT}
-C {devices/opin.sym} -200 -250 0 0 {name=p6 lab=OUTB}
+C {devices/ipin.sym} -200 -310 0 0 {name=p4 lab=PD33}
+C {devices/ipin.sym} -200 -280 0 0 {name=p5 lab=PDB33}
+C {devices/ipin.sym} -200 -250 0 0 {name=p6 lab=IN}
+C {devices/opin.sym} -200 -220 0 0 {name=p7 lab=OUT}
+C {devices/opin.sym} -200 -190 0 0 {name=p8 lab=OUTB}
+T {PD33 high (power-down, or DVDD12 absent) forces OUT low and OUTB high whatever IN is, with no static current} -200 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1
 w=0.5u
 l=0.13u
@@ -43,7 +46,7 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 640 -430 0 0 {name=l9 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 600 -400 0 0 {name=l10 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 640 -370 0 0 {name=l11 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 -370 0 0 {name=l11 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 640 -400 0 0 {name=l12 sig_type=std_logic lab=VSS}
 T {2u/0.45u: at 1.08 V gate, ss 0 C, beats M5 at 3.63 V} 660 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 880 -400 0 0 {name=M4
@@ -55,7 +58,7 @@ model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -430 0 0 {name=l13 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l14 sig_type=std_logic lab=inb}
-C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {as M3} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 -400 0 0 {name=M5
@@ -82,12 +85,36 @@ C {devices/lab_pin.sym} 1380 -400 0 0 {name=l22 sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l23 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l24 sig_type=std_logic lab=AVDD33}
 T {as M5} 1440 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -150 0 0 {name=M7
+w=2u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 120 -180 0 0 {name=l25 sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 80 -150 0 0 {name=l26 sig_type=std_logic lab=PDB33}
+C {devices/lab_pin.sym} 120 -120 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 120 -150 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {footer, opens both pull-downs in power-down. 2u/0.45u like M3: with a full AVDD33 gate it adds about 0.2 ns to each edge} 140 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -150 0 0 {name=M8
+w=0.3u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 640 -180 0 0 {name=l29 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 600 -150 0 0 {name=l30 sig_type=std_logic lab=PD33}
+C {devices/lab_pin.sym} 640 -120 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 -150 0 0 {name=l32 sig_type=std_logic lab=VSS}
+T {reset: OUT low, then M5 lifts OUTB. 0.3u/0.45u beats a fully on M6 once PD33 passes 1.2 V} 660 -110 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -400 0 0 {name=CW1
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW1 sig_type=std_logic lab=OUT}
+C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW1a sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2200 -370 0 0 {name=lwCW1b sig_type=std_logic lab=VSS}
 T {estimated wire loads of the latch outputs, which run to the trim ladder and the comparators} 2230 -420 0 0 0.2 0.2 {}
 C {capa.sym} 2200 -280 0 0 {name=CW2
@@ -95,7 +122,7 @@ m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW2 sig_type=std_logic lab=OUTB}
+C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW2a sig_type=std_logic lab=OUTB}
 C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW2b sig_type=std_logic lab=VSS}
 T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
 C {capa.sym} 2600 -600 0 0 {name=CW3
@@ -105,3 +132,10 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 2600 -630 0 0 {name=lcw3a sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 2600 -570 0 0 {name=lcw3b sig_type=std_logic lab=VSS}
+C {capa.sym} 2800 -600 0 0 {name=CW4
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {devices/lab_pin.sym} 2800 -630 0 0 {name=lcw4a sig_type=std_logic lab=foot}
+C {devices/lab_pin.sym} 2800 -570 0 0 {name=lcw4b sig_type=std_logic lab=VSS}
