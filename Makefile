@@ -3,17 +3,29 @@
 CORNER ?= tt
 SEED ?= 7
 CORNERS := tt slow_cold fast_hot
-PYTHON ?= python3
+
+# Python packages of the measurement code, pinned, in a virtual environment of
+# the project's own; signoff's post and command benches find it first on PATH.
+VENV := $(CURDIR)/.venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists cosim check-env check-corner block sim trim signoff test datasheet \
+.PHONY: all setup netlists cosim check-env check-corner block sim trim signoff test datasheet \
 	ramps layout lvs pex clean
 
-all: netlists cosim
+all: setup netlists cosim
+
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 check-env:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2" >&2; exit 1; }
@@ -43,13 +55,13 @@ build/cosim/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log >&2; echo "vlnggen made no $@" >&2; exit 1; }
 
 # design bench of one block: make block DECK=benches/blocks/bandgap_temp.sp CORNER=tt
-block: netlists check-corner
+block: setup netlists check-corner
 	$(PYTHON) -m reed_sentry.blocksim $(DECK) --corner $(CORNER)
 
 # whole macro on transistors at one corner, with a plot of its waveforms
 sim: all check-corner
 	signoff sim signoff/reed_sentry.toml sim --corner $(CORNER)
-	$(PYTHON) -m reed_sentry.plots sim build/signoff/reed_sentry.sim.sim/spec/sim/$(CORNER)/sim.txt \
+	$(PYTHON) -m reed_sentry.plots sim build/signoff/reed_sentry.sim.sim/spec/sim/$(CORNER) \
 	  build/plots/sim_$(CORNER).png
 
 # production trim of one die: make trim CORNER=tt SEED=7

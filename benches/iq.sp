@@ -4,9 +4,12 @@ reed-sentry supply currents, active and in power-down, from a transient
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
+* Active from 50 to 70 us. DVDD12 then falls to 0 V while the macro runs, and
+* AVDD33 is read from 105 to 125 us. DVDD12 comes back with PD high at 130 us,
+* and the power-down current is read from 165 to 185 us.
 vavdd avdd 0 pwl(0 0 10u {vdd})
-vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-vpd pd 0 pwl(0 0 150u 0 150.01u {dvdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd} 75u {dvdd} 76u 0 130u 0 131u {dvdd})
+vpd pd 0 pwl(0 0 130u 0 131u {dvdd})
 vtm tm 0 0
 vtclk tclk 0 0
 vtrim4 trim4 0 {dvdd}
@@ -21,7 +24,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 .control
 set num_threads=1
 save v(rstn) i(vavdd) i(vdvdd)
-tran 0.1u 300u 0 1u
+tran 0.1u 185u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(rstn) i(vavdd) i(vdvdd)

@@ -4,11 +4,13 @@ reed-sentry 100 us AVDD33 ramp from 0 V, then a slow fall through the falling th
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
-* DVDD12 is up before AVDD33 starts its 100 us ramp from 0 V
-vavdd avdd 0 pwl(0 0 2u 0 102u {vdd} 160u {vdd} 170u 3.0 370u 2.8)
+* DVDD12 is up before AVDD33 starts its 100 us ramp from 0 V. TM then rises
+* and AVDD33 falls from 114 us and rises from 126 us at 10 mV/us, which gives
+* the falling threshold with the ramp lag cancelled.
+vavdd avdd 0 pwl(0 0 2u 0 102u {vdd} 110u {vdd} 112u 2.96 114u 2.96 126u 2.84 140u 2.98)
 vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 vpd pd 0 0
-vtm tm 0 0
+vtm tm 0 pwl(0 0 110u 0 110.01u {dvdd})
 vtclk tclk 0 0
 vtrim4 trim4 0 {dvdd}
 vtrim3 trim3 0 0
@@ -22,7 +24,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.cmp33)
-tran 0.1u 370u 0 1u
+tran 0.1u 140u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata ramp.txt v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.cmp33)

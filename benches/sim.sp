@@ -4,16 +4,20 @@ reed-sentry whole macro: ramps, brown-out dip, DVDD12 droop and ramp, PD cycle
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
-* AVDD33: 100 us ramp, dip to 2.7 V, down to 1.5 V and back, 1 ms ramps down and up
-vavdd avdd 0 pwl(0 0 100u {vdd} 200u {vdd} 206u 2.7 236u 2.7 242u {vdd}
-+ 720u {vdd} 770u 1.5 960u 1.5 1010u {vdd} 1100u {vdd} 2100u 0 2150u 0 3150u {vdd} 3250u {vdd})
-
-* DVDD12: droop to 1.00 V, off and a 100 us ramp, droop at AVDD33 = 1.5 V
-vdvdd dvdd 0 pwl(0 0 1u {dvdd} 300u {dvdd} 310u 1.0 340u 1.0 350u {dvdd}
-+ 500u {dvdd} 510u 0 540u 0 640u {dvdd} 850u {dvdd} 860u 1.0 880u 1.0 890u {dvdd})
-
-* PD cycle
-vpd pd 0 pwl(0 0 400u 0 400.01u {dvdd} 430u {dvdd} 430.01u 0)
+* Two power-ups of one netlist, each source the sum of the two sequences.
+* slow=0: 100 us ramp from 0 V, dip to 2.7 V, DVDD12 droop to 1.00 V, PD pulse,
+* AVDD33 at 1.52 V with a DVDD12 droop there, and back.
+* slow=1: AVDD33 up and down at 3.3 V/ms (a 1 ms ramp) between 1.2 and 2.1 V,
+* where the clamp lets go and the comparators run starved, and fast elsewhere.
+.param slow=0
+.param fast={1 - slow}
+vavdd_slow avdd_slow 0 pwl(0 0 10u {slow * 1.2} 283u {slow * 2.1} 303u {slow * vdd} 343u {slow * vdd}
++ 363u {slow * 2.1} 696u {slow * 1.0} 706u 0)
+vavdd avdd avdd_slow pwl(0 0 100u {fast * vdd} 140u {fast * vdd} 146u {fast * 2.7} 176u {fast * 2.7}
++ 182u {fast * vdd} 342u {fast * vdd} 348u {fast * 1.52} 450u {fast * 1.52} 460u {fast * vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd} 212u {dvdd} 222u {fast * 1.0 + slow * dvdd} 242u {fast * 1.0 + slow * dvdd}
++ 252u {dvdd} 380u {dvdd} 390u {fast * 1.0 + slow * dvdd} 410u {fast * 1.0 + slow * dvdd} 420u {dvdd})
+vpd pd 0 pwl(0 0 282u 0 282.01u {fast * dvdd} 312u {fast * dvdd} 312.01u 0)
 
 vtm tm 0 0
 vtclk tclk 0 0
@@ -26,14 +30,19 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* The step stays at 0.2 us or less, so that the clamp's trip on the 1 ms ramp
-* down is taken in small steps.
+* A 50 ns step: longer steps reach the deglitch triggers' flips so far off
+* that a model returns NaN, and ngspice never recovers from that.
 .control
 set num_threads=1
-save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 3250u 0 0.2u
 set wr_singlescale
 set wr_vecnames
-wrdata sim.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+tran 0.1u 490u 0 50n
+wrdata sim_events.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+alterparam slow=1
+reset
+save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+tran 0.1u 720u 0 50n
+wrdata sim_ramps.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

@@ -44,7 +44,7 @@ xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 .control
 set num_threads=1
 save v(vref) v(vbg) v(c0) v(c1) v(c2) v(c3) v(c4)
-tran 0.1u 340u 0 0.5u
+tran 0.1u 340u 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata trimcode.txt v(vref) v(vbg) v(c0) v(c1) v(c2) v(c3) v(c4)

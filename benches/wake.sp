@@ -4,19 +4,20 @@ reed-sentry wake-up from PD with both rails good, and with AVDD33 under or near 
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
-* The first run finds the falling threshold; the second sets the three low levels from it.
+* The first run finds the falling threshold with TM high (a fall from 24 us and
+* a rise from 36 us at 10 mV/us). The second wakes the macro from PD at 20 us
+* with both rails good, then at 60, 100 and 140 us with AVDD33 100 mV and
+* 10 mV under that threshold and 30 mV over it, inside the hysteresis.
 .param find=1 low1=2.8 low2=2.89 inside=2.93
-.param vstart={find ? 3.0 : vdd}
+.param tmhi={find ? dvdd : 0}
 .param pdhi={find ? 0 : dvdd}
-vavdd avdd 0 pwl(0 0 20u {vstart} 60u {vstart} 260u {find ? 2.8 : vdd}
-+ 300u {find ? 2.8 : vdd} 305u {low1} 380u {low1} 385u {low2} 460u {low2} 465u {inside})
+vavdd avdd 0 pwl(0 0 10u {find ? 2.96 : vdd} 22u {find ? 2.96 : vdd} 24u {find ? 2.96 : vdd}
++ 36u {find ? 2.84 : vdd} 50u {find ? 2.98 : vdd} 52u {find ? 2.98 : vdd}
++ 54u {low1} 92u {low1} 94u {low2} 132u {low2} 134u {inside})
 vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-
-* PD falls at 40 and 100 us with both rails good, then at 340, 420 and 500 us with AVDD33 low
-vpd pd 0 pwl(0 {dvdd} 40u {dvdd} 40.01u 0 80u 0 80.01u {pdhi} 100u {pdhi} 100.01u 0
-+ 320u 0 320.01u {pdhi} 340u {pdhi} 340.01u 0
-+ 400u 0 400.01u {pdhi} 420u {pdhi} 420.01u 0 480u 0 480.01u {pdhi} 500u {pdhi} 500.01u 0)
-vtm tm 0 0
+vpd pd 0 pwl(0 {pdhi} 20u {pdhi} 20.01u 0 50u 0 50.01u {pdhi} 60u {pdhi} 60.01u 0
++ 90u 0 90.01u {pdhi} 100u {pdhi} 100.01u 0 130u 0 130.01u {pdhi} 140u {pdhi} 140.01u 0)
+vtm tm 0 {tmhi}
 vtclk tclk 0 0
 vtrim4 trim4 0 {dvdd}
 vtrim3 trim3 0 0
@@ -32,12 +33,17 @@ vibias ibias_supply 0 1.5
 rsense ibias_supply ibias_drain 100k
 xmprobe ibias_drain xf.xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
+* A 50 ns step: longer steps reach the deglitch triggers' flips so far off
+* that a model returns NaN, and ngspice never recovers from that.
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 300u 0 1u
-meas tran tfall when v(xf.xdut.cmp33)=1.45 fall=1 from=60u
-meas tran vth find v(xf.avdd33) at=tfall
+tran 0.1u 50u 0 50n
+meas tran tfall when v(xf.xdut.cmp33)=1.48 fall=1 from=24u
+meas tran vfall find v(xf.avdd33) at=tfall
+meas tran trise when v(xf.xdut.cmp33)=1.48 rise=1 from=36u
+meas tran vrise find v(xf.avdd33) at=trise
+let vth = (vfall + vrise) / 2
 set vth_found = "$&vth"
 let level1 = vth - 0.1
 let level2 = vth - 0.01
@@ -48,7 +54,7 @@ alterparam low2=$&level2
 alterparam inside=$&level3
 reset
 save v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)
-tran 0.1u 560u 0 0.5u
+tran 0.1u 180u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)

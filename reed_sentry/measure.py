@@ -70,3 +70,16 @@ def hysteresis_without_lag(fall, rise, fall_no_hyst, rise_no_hyst):
     if lag < 0:
         raise ValueError(f"negative ramp lag {lag}: the no-hysteresis trips are swapped")
     return (rise - fall) - 2 * lag, lag
+
+
+def highest_where(signal, mask):
+    """Largest value of signal at the points where mask is true."""
+    signal = np.asarray(signal, dtype=float)
+    mask = np.asarray(mask, dtype=bool)
+    if signal.shape != mask.shape:
+        raise ValueError(f"signal has {signal.size} points, the mask {mask.size}")
+    if not mask.any():
+        raise ValueError("no point to judge")
+    if not np.isfinite(signal[mask]).all():
+        raise ValueError("signal is not finite where it is judged")
+    return float(signal[mask].max())

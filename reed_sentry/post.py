@@ -36,24 +36,61 @@ def pick(waves, name):
 
 
 def sim(folder):
-    waves = read_wrdata(folder / "sim.txt")
-    wrong, low_rail_wrong, judged = function.check(
-        waves["time"], pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12"), pick(waves, "pd"),
-        pick(waves, "rstn"), pick(waves, "bod33"), pick(waves, "bod12"))
-    if judged == 0:
-        raise SystemExit("no sample was judged")
+    wrong = low_rail_wrong = judged = 0
+    for name in ("sim_events.txt", "sim_ramps.txt"):
+        waves = read_wrdata(folder / name)
+        counts = function.check(
+            waves["time"], pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12"), pick(waves, "pd"),
+            pick(waves, "rstn"), pick(waves, "bod33"), pick(waves, "bod12"))
+        if counts[2] == 0:
+            raise SystemExit(f"no sample of {name} was judged")
+        wrong, low_rail_wrong, judged = wrong + counts[0], low_rail_wrong + counts[1], judged + counts[2]
     print(f"wrong_states = {wrong}")
     print(f"low_rail_bod12_errors = {low_rail_wrong}")
     print(f"judged_samples = {judged}")
 
 
+def lowrail(folder):
+    """Highest RSTn while a rail is low, and wrong flags, at every point of the three runs."""
+    highest, wrong = 0.0, 0
+    for name in ("lowrail_1us.txt", "lowrail_100us.txt", "lowrail_1ms.txt"):
+        waves = read_wrdata(folder / name)
+        time, avdd, dvdd = waves["time"], pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
+        rstn = pick(waves, "rstn")
+        low = (avdd < function.Rules.avdd_low) | (dvdd < function.Rules.dvdd_low)
+        highest = max(highest, measure.highest_where(rstn, low))
+        wrong += function.check(time, avdd, dvdd, pick(waves, "pd"), rstn,
+                                pick(waves, "bod33"), pick(waves, "bod12"))[0]
+    print(f"rstn_high_v = {highest:.4g}")
+    print(f"wrong_states = {wrong}")
+
+
+def offset_start(folder):
+    """Cold start with the bandgap amplifier's offset forced each way: release
+    after AVDD33 reaches its level, and VBG at the end."""
+    release, vbg = [], []
+    for name in ("offset_plus.txt", "offset_minus.txt"):
+        waves = read_wrdata(folder / name)
+        time, rstn = waves["time"], pick(waves, "rstn")
+        release.append(measure.delay(time, rstn, 0.5 * corner_dvdd(), "rise", 12e-6))
+        vbg.append(float(pick(waves, "xf.xdut.vbg")[-1]))
+    print(f"vbg_plus = {vbg[0]:.5f}")
+    print(f"vbg_minus = {vbg[1]:.5f}")
+    print(f"vbg_lowest_v = {min(vbg):.5f}")
+    print(f"release_us = {max(release) * 1e6:.3f}")
+
+
 def ramp(folder):
     waves = read_wrdata(folder / "ramp.txt")
     time, avdd = waves["time"], pick(waves, "xf.avdd33")
-    threshold, _ = measure.trip_level(time, avdd, pick(waves, "xf.xdut.cmp33"), "fall", start=170e-6)
-    # the row holds while DVDD12 is at its level, 1.08 V or above
+    cmp33 = pick(waves, "xf.xdut.cmp33")
+    fall, _ = measure.trip_level(time, avdd, cmp33, "fall", start=114e-6)
+    rise, _ = measure.trip_level(time, avdd, cmp33, "rise", start=126e-6)
+    _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
+    threshold = fall + lag
+    # every point of the ramp, while DVDD12 is at its level, 1.08 V or above
     powered = pick(waves, "xf.dvdd12") > 0.99 * corner_dvdd()
-    below = (time < 160e-6) & (avdd < threshold) & powered
+    below = (time < 110e-6) & (avdd < threshold) & powered
     if not below.any():
         raise SystemExit("no sample of the ramp lies below the threshold with DVDD12 up")
     print(f"vth33_fall = {threshold:.5f}")
@@ -64,17 +101,18 @@ def wake(folder):
     waves = read_wrdata(folder / "wake.txt")
     time, rstn = waves["time"], pick(waves, "rstn")
     dvdd = corner_dvdd()
-    release = measure.delay(time, rstn, 0.5 * dvdd, "rise", 40e-6)
-    window = (time >= 40e-6) & (time <= 79e-6)
+    release = measure.delay(time, rstn, 0.5 * dvdd, "rise", 20e-6)
+    window = (time >= 20e-6) & (time <= 50e-6)
     bias = (1.5 - pick(waves, "ibias_drain")[window]) / 100e3
     vbg = pick(waves, "xf.xdut.vbg")[window]
-    bias_settle = measure.settle_time(time[window], bias, 40e-6, 0.10)
-    vbg_settle = measure.settle_time(time[window], vbg, 40e-6, 0.005)
+    bias_settle = measure.settle_time(time[window], bias, 20e-6, 0.10)
+    vbg_settle = measure.settle_time(time[window], vbg, 20e-6, 0.005)
+    # every point after PD falls with AVDD33 low (wake.sp)
     low = np.zeros(time.size, bool)
-    for start, stop in ((340e-6, 380e-6), (420e-6, 460e-6), (500e-6, 560e-6)):
+    for start, stop in ((60e-6, 90e-6), (100e-6, 130e-6), (140e-6, 180e-6)):
         low |= (time >= start) & (time <= stop)
     avdd = pick(waves, "xf.avdd33")
-    for name, at in (("level_100mv_under", 370e-6), ("level_10mv_under", 450e-6), ("level_inside", 550e-6)):
+    for name, at in (("level_100mv_under", 75e-6), ("level_10mv_under", 115e-6), ("level_inside", 160e-6)):
         print(f"{name} = {value_at(time, avdd, at):.4f}")
     print(f"release_us = {release * 1e6:.3f}")
     print(f"bias_settle_us = {bias_settle * 1e6:.3f}")
@@ -86,11 +124,22 @@ def detect(folder):
     waves = read_wrdata(folder / "detect.txt")
     time, rstn = waves["time"], pick(waves, "rstn")
     avdd, dvdd = pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
-    vth33, _ = measure.trip_level(time, avdd, pick(waves, "xf.xdut.cmp33"), "fall", start=60e-6)
-    _, at = measure.trip_level(time, avdd, pick(waves, "xf.xdut.cmp12"), "fall", start=280e-6)
-    vth12 = float(np.interp(at, time, dvdd))
-    cross33 = measure.delay(time, avdd, vth33, "fall", 500e-6) + 500e-6
-    cross12 = measure.delay(time, dvdd, vth12, "fall", 620e-6) + 620e-6
+
+    def threshold(rail, decision, fall_start, rise_start):
+        _, fall_at = measure.trip_level(time, avdd, decision, "fall", start=fall_start)
+        _, rise_at = measure.trip_level(time, avdd, decision, "rise", start=rise_start)
+        fall, rise = float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
+        _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
+        return fall + lag
+
+    # TM-high pairs and the fast falls (detect.sp)
+    vth33 = threshold(avdd, pick(waves, "xf.xdut.cmp33"), 22e-6, 34e-6)
+    vth12 = threshold(dvdd, pick(waves, "xf.xdut.cmp12"), 50e-6, 63e-6)
+    for at in (85.9e-6, 119.9e-6):
+        if value_at(time, rstn, at) < 0.5 * value_at(time, dvdd, at):
+            raise SystemExit(f"RSTn is not released at {at * 1e6:.1f} us, before a fast fall")
+    cross33 = measure.delay(time, avdd, vth33, "fall", 86e-6) + 86e-6
+    cross12 = measure.delay(time, dvdd, vth12, "fall", 120e-6) + 120e-6
     delay33 = measure.delay(time, rstn, 0.5 * value_at(time, dvdd, cross33), "fall", cross33)
     delay12 = measure.delay(time, rstn, 0.5 * vth12, "fall", cross12)
     print(f"vth33_fall = {vth33:.5f}")
@@ -105,21 +154,18 @@ def thresh(folder):
     avdd, dvdd = pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
     cmp33, cmp12 = pick(waves, "xf.xdut.cmp33"), pick(waves, "xf.xdut.cmp12")
 
-    def trips33(start):
-        fall, _ = measure.trip_level(time, avdd, cmp33, "fall", start=start)
-        rise, _ = measure.trip_level(time, avdd, cmp33, "rise", start=start + 250e-6)
-        return fall, rise
+    def trips(rail, decision, fall_start, rise_start):
+        _, fall_at = measure.trip_level(time, avdd, decision, "fall", start=fall_start)
+        _, rise_at = measure.trip_level(time, avdd, decision, "rise", start=rise_start)
+        if not fall_start <= fall_at < rise_start <= rise_at:
+            raise SystemExit(f"trips at {fall_at:.4g} s and {rise_at:.4g} s lie outside their ramps")
+        return float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
 
-    def trips12(start):
-        _, at = measure.trip_level(time, avdd, cmp12, "fall", start=start)
-        fall = float(np.interp(at, time, dvdd))
-        _, at = measure.trip_level(time, avdd, cmp12, "rise", start=start + 200e-6)
-        return fall, float(np.interp(at, time, dvdd))
-
-    fall33, rise33 = trips33(60e-6)
-    hyst33, lag33 = measure.hysteresis_without_lag(fall33, rise33, *trips33(980e-6))
-    fall12, rise12 = trips12(560e-6)
-    hyst12, lag12 = measure.hysteresis_without_lag(fall12, rise12, *trips12(1480e-6))
+    # TM low, then TM high on the same ramps (thresh.sp)
+    fall33, rise33 = trips(avdd, cmp33, 22e-6, 42e-6)
+    fall12, rise12 = trips(dvdd, cmp12, 69e-6, 82e-6)
+    hyst33, lag33 = measure.hysteresis_without_lag(fall33, rise33, *trips(avdd, cmp33, 104e-6, 116e-6))
+    hyst12, lag12 = measure.hysteresis_without_lag(fall12, rise12, *trips(dvdd, cmp12, 131e-6, 144e-6))
     print(f"vth33_fall = {fall33 + lag33:.5f}")
     print(f"vth33_rise = {rise33 - lag33:.5f}")
     print(f"lag33_mv = {lag33 * 1e3:.2f}")
@@ -134,15 +180,21 @@ def iq(folder):
     waves = read_wrdata(folder / "iq.txt")
     time = waves["time"]
     dvdd = corner_dvdd()
-    if value_at(time, pick(waves, "rstn"), 140e-6) < 0.5 * dvdd:
+    if value_at(time, pick(waves, "rstn"), 48e-6) < 0.5 * dvdd:
         raise SystemExit("RSTn is not released before the active window, so the macro is not running")
-    active = sum(measure.average_current(time, waves[name], 100e-6, 140e-6)
-                 for name in ("i(vavdd)", "i(vdvdd)"))
-    down = sum(measure.average_current(time, waves[name], 250e-6, 300e-6)
-               for name in ("i(vavdd)", "i(vdvdd)"))
-    print(f"active_avdd33_ua = {measure.average_current(time, waves['i(vavdd)'], 100e-6, 140e-6) * 1e6:.4f}")
+
+    # windows of iq.sp
+    def drawn(name, start, stop):
+        return measure.average_current(time, waves[name], start, stop)
+
+    active33 = drawn("i(vavdd)", 50e-6, 70e-6)
+    active = active33 + drawn("i(vdvdd)", 50e-6, 70e-6)
+    absent = drawn("i(vavdd)", 105e-6, 125e-6)
+    down = drawn("i(vavdd)", 165e-6, 185e-6) + drawn("i(vdvdd)", 165e-6, 185e-6)
+    print(f"active_avdd33_ua = {active33 * 1e6:.4f}")
     print(f"active_ua = {active * 1e6:.4f}")
     print(f"pd_na = {down * 1e9:.4f}")
+    print(f"no_dvdd12_na = {absent * 1e9:.4f}")
 
 
 def trim_codes(folder):
@@ -156,7 +208,7 @@ def trim_codes(folder):
         print(f"{name} = {value:.4f}")
 
 
-BENCHES = {"sim": sim, "ramp": ramp, "wake": wake, "detect": detect, "thresh": thresh,
+BENCHES = {"sim": sim, "lowrail": lowrail, "offset_start": offset_start, "ramp": ramp, "wake": wake, "detect": detect, "thresh": thresh,
            "iq": iq, "trimcode": trim_codes}
 
 

@@ -1,17 +1,23 @@
 """Production trim of one die, on transistors, in one ngspice session.
 
-AVDD33 is forced to 2.90 V through the bench's source impedance, TM rises
-0.5 us before a TCLK edge and trim_sar searches at 27 C. The code it finds is
-then fused (driven on TRIM) and the AVDD33 falling threshold is taken at 27, 0
-and 85 C. DVDD12's thresholds and the untrimmed AVDD33 threshold are taken at
-the corner's own temperature.
+The first run is the production step at 27 C: AVDD33 is forced to 2.90 V
+through the bench's source impedance, TM rises 0.5 us before a TCLK edge and
+trim_sar searches. Once it is done, TM stays high and TCLK stops, so the code
+found keeps driving the ladder and both comparators hold their falling taps,
+and AVDD33 falls and rises slowly through the threshold. The mean of the two
+trips cancels the comparator's lag.
 
-The falling threshold is read with TM high and TCLK stopped, so the fused code
-drives the ladder and both comparators hold their falling taps, exactly as a
-good rail does in use. AVDD33 then falls and rises through the threshold at the
-same rate, and the mean of the two trips cancels the comparator's lag. DVDD12's
-rising threshold needs the hysteresis, so it is read with TM low and corrected
-by the lag of a TM-high pair.
+The code found is then fused (driven on TRIM, kept in a shell variable because
+each transient makes a new plot) and the die is powered up again
+at 0 and 85 C for the same pass. The run at the corner's own temperature also
+sweeps DVDD12 with TM high and with TM low, which gives DVDD12's falling and
+rising thresholds (the rising one needs the hysteresis, so TM is low and the
+lag comes from the TM-high pair), and last the untrimmed AVDD33 threshold at
+TRIM = 10000.
+
+Every run re-uses one netlist, so the die keeps its mismatch. The source
+waveforms are PWL lists whose points are parameters, changed by alterparam
+between runs.
 
 Run by signoff as a command bench, or by hand: python3 -m reed_sentry.trim --corner tt --seed 7
 """
@@ -27,19 +33,159 @@ import numpy as np
 
 from reed_sentry import measure
 from reed_sentry.corners import corner, header
+from reed_sentry.pwl import Wave, clock
 from reed_sentry.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
-CODE_READ = 113e-6
+TEMPERATURES = (27, 0, 85)
 
-# threshold passes: AVDD33 falls from 2.96 V after 45 us and rises again after 105 us
-FALL_START = 45e-6
-RISE_START = 105e-6
-# the corner pass then sweeps DVDD12 with TM high (from 180 us) and TM low (from 290 us)
-DVDD_HIGH_FALL = 180e-6
-DVDD_HIGH_RISE = 230e-6
-DVDD_LOW_FALL = 290e-6
-DVDD_LOW_RISE = 340e-6
+TARGET = 2.90
+MAX_STEP = 50e-9
+
+# ramps through the thresholds, V/s
+RATE_TRIMMED = 5e3
+RATE_DVDD = 10e3
+RATE_UNTRIMMED = 10e3
+
+# a trimmed threshold lies within 2.895 V +- 20 mV at 0 to 85 C, the lag at
+# 5 mV/us is under 25 mV
+PASS_TOP = 2.93
+PASS_BOTTOM = 2.845
+PASS_END = 2.945
+DVDD_TOP = 1.11
+DVDD_BOTTOM = 0.98
+UNTRIMMED_TOP = 3.09
+UNTRIMMED_BOTTOM = 2.76
+
+RAIL_RAMP = 10e-6
+SETTLE_END = 22e-6          # bandgap settled, hold and deglitch released
+TM_SEARCH = 30e-6           # 20 us after both rails are up
+CLOCK_FIRST = 20.5e-6
+CLOCK_PERIOD = 10e-6
+SEARCH_EDGES = 8            # TCODE is valid on the eighth edge after TM rises
+CODE_BITS = range(4, -1, -1)
+UNTRIMMED_CODE = 0b10000
+
+SAVED = ("v(xf.avdd33)", "v(xf.dvdd12)", "v(xf.xdut.cmp33)", "v(xf.xdut.cmp12)")
+
+
+class Run:
+    """Sources and measurement windows of one transient."""
+
+    def __init__(self, name, temp, dvdd):
+        self.name = name
+        self.temp = temp
+        self.windows = {}
+        self.sources = {
+            "avdd": Wave(0.0), "dvdd": Wave(0.0), "tm": Wave(0.0), "tclk": Wave(0.0),
+        }
+        self.sources["dvdd"].to(dvdd, 1e-6)
+        for bit in CODE_BITS:
+            self.sources[f"trim{bit}"] = Wave(dvdd if (UNTRIMMED_CODE >> bit) & 1 else 0.0)
+
+    @property
+    def stop(self):
+        return max(wave.end for wave in self.sources.values())
+
+    def avdd_pass(self, key, top, bottom, end, rate):
+        avdd = self.sources["avdd"]
+        avdd.to(top, 1e-6)
+        avdd.hold_until(avdd.end + 1e-6)
+        self.windows[f"{key}_fall"] = avdd.end
+        avdd.ramp(bottom, rate)
+        self.windows[f"{key}_rise"] = avdd.end
+        avdd.ramp(end, rate)
+
+
+def search_run(dvdd):
+    run = Run("search", 27, dvdd)
+    avdd = run.sources["avdd"]
+    avdd.to(TARGET, RAIL_RAMP)
+    run.sources["tm"].hold_until(TM_SEARCH)
+    run.sources["tm"].step(dvdd)
+    done = TM_SEARCH + 0.5e-6 + (SEARCH_EDGES - 1) * CLOCK_PERIOD
+    run.sources["tclk"] = clock(CLOCK_FIRST, CLOCK_PERIOD, done, dvdd)
+    run.windows["code"] = done + 0.5e-6
+    avdd.hold_until(done + 0.5e-6)
+    run.avdd_pass("trimmed", PASS_TOP, PASS_BOTTOM, PASS_END, RATE_TRIMMED)
+    return run
+
+
+def fused_run(temp, dvdd, corner_temp):
+    """Power-up with the fused code at one temperature; the corner's own adds DVDD12 and untrimmed."""
+    run = Run(f"fused_{temp}c", temp, dvdd)
+    avdd, tm = run.sources["avdd"], run.sources["tm"]
+    tm.to(dvdd, 1e-6)
+    for bit in CODE_BITS:
+        run.sources[f"trim{bit}"] = Wave(("fuse", bit))
+    avdd.to(PASS_TOP, RAIL_RAMP)
+    avdd.hold_until(SETTLE_END - 1e-6)
+    if temp != 27:
+        run.avdd_pass("trimmed", PASS_TOP, PASS_BOTTOM, PASS_END, RATE_TRIMMED)
+    if temp != corner_temp:
+        return run
+
+    # DVDD12 with TM high, then with TM low
+    supply = run.sources["dvdd"]
+    supply.hold_until(avdd.end)
+    for key in ("dvdd_tm_high", "dvdd_tm_low"):
+        supply.to(DVDD_TOP, 1e-6)
+        if key == "dvdd_tm_low":
+            tm.hold_until(supply.end)
+            tm.step(0.0)
+            supply.hold_until(supply.end + 1e-6)
+        run.windows[f"{key}_fall"] = supply.end
+        supply.ramp(DVDD_BOTTOM, RATE_DVDD)
+        run.windows[f"{key}_rise"] = supply.end
+        supply.ramp(DVDD_TOP, RATE_DVDD)
+    supply.to(dvdd, 1e-6)
+
+    # untrimmed: TM high again, TRIM back to 10000
+    tm.hold_until(supply.end)
+    tm.step(dvdd)
+    for bit in CODE_BITS:
+        wave = run.sources[f"trim{bit}"]
+        wave.hold_until(supply.end)
+        wave.step(dvdd if (UNTRIMMED_CODE >> bit) & 1 else 0.0)
+    avdd.hold_until(supply.end)
+    avdd.to(UNTRIMMED_TOP, 2e-6)
+    avdd.hold_until(avdd.end + 2e-6)
+    run.windows["untrimmed_fall"] = avdd.end
+    avdd.ramp(UNTRIMMED_BOTTOM, RATE_UNTRIMMED)
+    run.windows["untrimmed_rise"] = avdd.end
+    avdd.ramp(UNTRIMMED_TOP, RATE_UNTRIMMED)
+    return run
+
+
+def plan(dvdd, corner_temp):
+    """The runs of one sample: the search at 27 C, then the fused code at each temperature."""
+    if corner_temp not in TEMPERATURES:
+        raise ValueError(f"corner temperature {corner_temp} is not one of {TEMPERATURES}")
+    others = [temp for temp in TEMPERATURES if temp not in (27, corner_temp)]
+    return [search_run(dvdd)] + [fused_run(temp, dvdd, corner_temp) for temp in others + [corner_temp]]
+
+
+def padded(runs):
+    """Every source of every run with the same number of points, so that one netlist serves."""
+    stop = max(run.stop for run in runs)
+    counts = {name: max(len(run.sources[name].points) for run in runs) for name in runs[0].sources}
+    table = []
+    for run in runs:
+        points = {}
+        for name, wave in run.sources.items():
+            rows = list(wave.points)
+            while len(rows) < counts[name]:
+                rows.append((stop + len(rows) * 1e-6, rows[-1][1]))
+            points[name] = rows
+        table.append(points)
+    return table
+
+
+def level_text(level, dvdd):
+    if isinstance(level, tuple):
+        return f"$fuse{level[1]}"
+    return f"{level:.6g}"
+
 
 DECK = """reed-sentry production trim
 .include {header}
@@ -49,23 +195,18 @@ DECK = """reed-sentry production trim
 .include {root}/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="{root}/build/cosim/trim_sar_cosim.so")
 
-* search first: AVDD33 flat at 2.90 V, TM up at 40 us, TCLK running
-.param va_hi=2.90 va_lo=2.90 va_top=2.90
-.param dv_hi={dvdd} dv_lo={dvdd}
-.param tm_on=40u tm_off=1 tm_level={dvdd} clk_level={dvdd}
-.param t4={dvdd} t3=0 t2=0 t1=0 t0=0
+.param {params}
 
-vavdd avdd 0 pwl(0 0 20u {{va_hi}} 45u {{va_hi}} 105u {{va_lo}} 165u {{va_hi}} 175u {{va_top}})
-vdvdd dvdd 0 pwl(0 0 1u {{dv_hi}} 180u {{dv_hi}} 230u {{dv_lo}} 280u {{dv_hi}}
-+ 290u {{dv_hi}} 340u {{dv_lo}} 390u {{dv_hi}})
+vavdd avdd 0 {avdd}
+vdvdd dvdd 0 {dvdd}
 vpd pd 0 0
-vtm tm 0 pwl(0 0 {{tm_on}} 0 {{tm_on+10n}} {{tm_level}} {{tm_off}} {{tm_level}} {{tm_off+10n}} 0)
-vtclk tclk 0 pulse(0 {{clk_level}} 0.5u 10n 10n 5u 10u)
-vtrim4 trim4 0 {{t4}}
-vtrim3 trim3 0 {{t3}}
-vtrim2 trim2 0 {{t2}}
-vtrim1 trim1 0 {{t1}}
-vtrim0 trim0 0 {{t0}}
+vtm tm 0 {tm}
+vtclk tclk 0 {tclk}
+vtrim4 trim4 0 {trim4}
+vtrim3 trim3 0 {trim3}
+vtrim2 trim2 0 {trim2}
+vtrim1 trim1 0 {trim1}
+vtrim0 trim0 0 {trim0}
 
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
@@ -74,63 +215,61 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* search at 27 C
-option temp=27
-save v(xf.avdd33) v(bod33) v(tm) v(tclk) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
-tran 0.1u 115u 0 1u
-wrdata search.txt v(xf.avdd33) v(bod33) v(tm) v(tclk) v(tc4) v(tc3) v(tc2) v(tc1) v(tc0)
-meas tran tc4 find v(tc4) at={code_read}
-meas tran tc3 find v(tc3) at={code_read}
-meas tran tc2 find v(tc2) at={code_read}
-meas tran tc1 find v(tc1) at={code_read}
-meas tran tc0 find v(tc0) at={code_read}
-
-* fuse the code found, stop TCLK and raise TM early
-let fuse4 = (tc4 gt {half}) * {dvdd}
-let fuse3 = (tc3 gt {half}) * {dvdd}
-let fuse2 = (tc2 gt {half}) * {dvdd}
-let fuse1 = (tc1 gt {half}) * {dvdd}
-let fuse0 = (tc0 gt {half}) * {dvdd}
-alterparam t4=$&fuse4
-alterparam t3=$&fuse3
-alterparam t2=$&fuse2
-alterparam t1=$&fuse1
-alterparam t0=$&fuse0
-alterparam clk_level=0
-alterparam tm_on=20u
-alterparam tm_off=285u
-alterparam va_hi=2.96
-alterparam va_lo=2.84
-alterparam va_top={vdd}
-{passes}
-* untrimmed threshold at the corner temperature
-alterparam t4={dvdd}
-alterparam t3=0
-alterparam t2=0
-alterparam t1=0
-alterparam t0=0
-alterparam va_hi=3.05
-alterparam va_lo=2.75
-reset
-option temp={temp}
-save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 175u 0 1u
-wrdata untrimmed.txt v(xf.avdd33) v(xf.xdut.cmp33)
+{runs}
 .endc
 .end
 """
 
-PASS = """
-* trimmed threshold at {temp} C{extra}
-reset
-option temp={temp}
-save v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 0.1u {stop} 0 1u
-wrdata {name}.txt v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-"""
 
-TEMPERATURES = (27, 0, 85)
+def write_deck(folder, header_path, netlist_path, settings):
+    dvdd = settings["dvdd"]
+    corner_temp = int(round(settings["temp"]))
+    runs = plan(dvdd, corner_temp)
+    table = padded(runs)
+
+    def names(source, count):
+        return [(f"{source}_t{index}", f"{source}_v{index}") for index in range(count)]
+
+    first = table[0]
+    params, lines = [], {}
+    for source, rows in first.items():
+        pairs = names(source, len(rows))
+        params += [f"{t}={time:.9g} {v}={level:.6g}" for (t, v), (time, level) in zip(pairs, rows)]
+        lines[source] = "pwl(" + " ".join(f"{{{t}}} {{{v}}}" for t, v in pairs) + ")"
+
+    half = 0.5 * dvdd
+    blocks = []
+    for number, (run, points) in enumerate(zip(runs, table)):
+        block = [f"\n* {run.name} at {run.temp} C"]
+        if number == 1:
+            block += ["* fuse the code found"]
+            for bit in CODE_BITS:
+                block.append(f"let fuse{bit} = (tc{bit} gt {half:.6g}) * {dvdd:.6g}")
+                block.append(f'set fuse{bit} = "$&fuse{bit}"')
+        if number > 0:
+            for source, rows in points.items():
+                for (t, v), (time, level) in zip(names(source, len(rows)), rows):
+                    block.append(f"alterparam {t}={time:.9g}")
+                    block.append(f"alterparam {v}={level_text(level, dvdd)}")
+            block.append("reset")
+        block.append(f"option temp={run.temp}")
+        if run.name == "search":
+            vectors = SAVED + tuple(f"v(tc{bit})" for bit in CODE_BITS)
+        else:
+            vectors = SAVED + tuple(f"v(trim{bit})" for bit in CODE_BITS)
+        block.append("save " + " ".join(vectors))
+        block.append(f"tran 0.1u {run.stop:.9g} 0 {MAX_STEP:.3g}")
+        block.append(f"wrdata {run.name}.txt " + " ".join(vectors))
+        if run.name == "search":
+            at = run.windows["code"]
+            block += [f"meas tran tc{bit} find v(tc{bit}) at={at:.9g}" for bit in CODE_BITS]
+        blocks.append("\n".join(block))
+
+    text = DECK.format(header=header_path, netlist=netlist_path, root=ROOT,
+                       params="\n+ ".join(params), runs="\n".join(blocks), **lines)
+    deck = folder / "trim.sp"
+    deck.write_text(text)
+    return deck, runs
 
 
 def code_from(waves, names, at, level):
@@ -142,70 +281,54 @@ def both_ways(time, rail, decision, fall_start, rise_start, supply):
     """Trips of a decision on a rail falling after fall_start and rising after rise_start."""
     _, fall_at = measure.trip_level(time, supply, decision, "fall", start=fall_start)
     _, rise_at = measure.trip_level(time, supply, decision, "rise", start=rise_start)
+    if not fall_start <= fall_at < rise_start <= rise_at:
+        raise ValueError(f"trips at {fall_at:.4g} s and {rise_at:.4g} s lie outside their ramps")
     return float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
 
 
-def avdd_threshold(waves):
+def avdd_threshold(waves, windows, key):
     """Falling threshold with the falling tap held: the mean of a fall and a rise."""
     time, avdd = waves["time"], waves["v(xf.avdd33)"]
-    fall, rise = both_ways(time, avdd, waves["v(xf.xdut.cmp33)"], FALL_START, RISE_START, avdd)
+    fall, rise = both_ways(time, avdd, waves["v(xf.xdut.cmp33)"],
+                           windows[f"{key}_fall"], windows[f"{key}_rise"], avdd)
     _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
     return fall + lag
 
 
-def dvdd_thresholds(waves):
+def dvdd_thresholds(waves, windows):
     """DVDD12 falling and rising thresholds, the ramp lag taken from a TM-high pair."""
     time, avdd, rail = waves["time"], waves["v(xf.avdd33)"], waves["v(xf.dvdd12)"]
     decision = waves["v(xf.xdut.cmp12)"]
-    fall_tm, rise_tm = both_ways(time, rail, decision, DVDD_HIGH_FALL, DVDD_HIGH_RISE, avdd)
-    fall, rise = both_ways(time, rail, decision, DVDD_LOW_FALL, DVDD_LOW_RISE, avdd)
+    fall_tm, rise_tm = both_ways(time, rail, decision, windows["dvdd_tm_high_fall"],
+                                 windows["dvdd_tm_high_rise"], avdd)
+    fall, rise = both_ways(time, rail, decision, windows["dvdd_tm_low_fall"],
+                           windows["dvdd_tm_low_rise"], avdd)
     _, lag = measure.hysteresis_without_lag(fall, rise, fall_tm, rise_tm)
     return fall + lag, rise - lag
 
 
-def evaluate(folder, dvdd, corner_temp):
-    """Figures of one trim run from the waveforms that its deck wrote."""
+def evaluate(folder, runs, dvdd):
+    """Figures of one trim session from the waveforms that its deck wrote."""
     half = 0.5 * dvdd
-    search = read_wrdata(folder / "search.txt")
-    code = code_from(search, [f"v(tc{bit})" for bit in range(4, -1, -1)], CODE_READ, half)
+    search = runs[0]
+    waves = read_wrdata(folder / f"{search.name}.txt")
+    code = code_from(waves, [f"v(tc{bit})" for bit in CODE_BITS], search.windows["code"], half)
+    figures = {"tcode": code, "vth33_fall_27c": avdd_threshold(waves, search.windows, "trimmed")}
 
-    figures = {"tcode": code}
-    for temp in TEMPERATURES:
-        waves = read_wrdata(folder / f"trimmed_{temp}c.txt")
-        fused = code_from(waves, [f"v(trim{bit})" for bit in range(4, -1, -1)], FALL_START, half)
+    for run in runs[1:]:
+        waves = read_wrdata(folder / f"{run.name}.txt")
+        fused = code_from(waves, [f"v(trim{bit})" for bit in CODE_BITS], SETTLE_END, half)
         if fused != code:
             raise ValueError(f"TRIM was driven with {fused:05b}, but the search gave {code:05b}")
-        figures[f"vth33_fall_{temp}c"] = avdd_threshold(waves)
-        if temp == corner_temp:
-            figures["vth12_fall"], figures["vth12_rise"] = dvdd_thresholds(waves)
-    figures["vth33_untrimmed"] = avdd_threshold(read_wrdata(folder / "untrimmed.txt"))
+        if "trimmed_fall" in run.windows:
+            figures[f"vth33_fall_{run.temp}c"] = avdd_threshold(waves, run.windows, "trimmed")
+        if "dvdd_tm_high_fall" in run.windows:
+            figures["vth12_fall"], figures["vth12_rise"] = dvdd_thresholds(waves, run.windows)
+            figures["vth33_untrimmed"] = avdd_threshold(waves, run.windows, "untrimmed")
+    missing = {f"vth33_fall_{temp}c" for temp in TEMPERATURES} - set(figures)
+    if missing or "vth12_fall" not in figures:
+        raise ValueError(f"the runs gave no {', '.join(sorted(missing)) or 'DVDD12 thresholds'}")
     return figures
-
-
-def pass_order(corner_temp):
-    """The corner's own temperature goes last, because its pass also sweeps DVDD12."""
-    if corner_temp not in TEMPERATURES:
-        raise ValueError(f"corner temperature {corner_temp} is not one of {TEMPERATURES}")
-    return [t for t in TEMPERATURES if t != corner_temp] + [corner_temp]
-
-
-def write_deck(folder, header_path, netlist_path, settings):
-    dvdd = settings["dvdd"]
-    corner_temp = int(round(settings["temp"]))
-    passes = []
-    for temp in pass_order(corner_temp):
-        extra, stop = "", "175u"
-        if temp == corner_temp:
-            extra = ", then DVDD12 with TM high and low"
-            passes.append("alterparam dv_hi=1.10\nalterparam dv_lo=1.00")
-            stop = "400u"
-        passes.append(PASS.format(temp=temp, extra=extra, stop=stop, name=f"trimmed_{temp}c"))
-    text = DECK.format(header=header_path, netlist=netlist_path, root=ROOT, dvdd=dvdd,
-                       half=0.5 * dvdd, vdd=settings["vdd"], temp=corner_temp,
-                       code_read=f"{CODE_READ:.6g}", passes="".join(passes))
-    deck = folder / "trim.sp"
-    deck.write_text(text)
-    return deck
 
 
 def hand_setup(corner_name, seed, folder):
@@ -216,7 +339,7 @@ def hand_setup(corner_name, seed, folder):
     kit = Path(pdk_root) / "ihp-sg13g2"
     models = kit / "libs.tech" / "ngspice" / "models"
     text = header(corner_name, models, mismatch=True)
-    text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear\n* corner", 1)
+    text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear maxord=2\n* corner", 1)
     (folder / "header.spice").write_text(text)
     cells = [kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"]
     cells += sorted((ROOT / "build" / "netlist").glob("*.spice"))
@@ -249,17 +372,17 @@ def main(argv=None):
         header_path, netlist_path = hand_setup(args.corner, seed, folder)
         settings = corner(args.corner)
 
-    deck = write_deck(folder, header_path, netlist_path, settings)
+    deck, runs = write_deck(folder, header_path, netlist_path, settings)
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
                             capture_output=True, text=True)
-    (folder / "trim.log").write_text(result.stdout + result.stderr)
     log = result.stdout + result.stderr
+    (folder / "trim.log").write_text(log)
     if result.returncode != 0 or any(word in log for word in ("Error", "aborted", "Timestep too small")):
         sys.stderr.write(log[-3000:])
         raise SystemExit(f"ngspice failed on {deck}")
 
-    figures = evaluate(folder, settings["dvdd"], int(round(settings["temp"])))
+    figures = evaluate(folder, runs, settings["dvdd"])
     print(f"tcode = {figures.pop('tcode')}")
     for name, value in figures.items():
         print(f"{name} = {value:.5f}")

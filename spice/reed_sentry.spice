@@ -3,14 +3,14 @@
 .subckt reed_sentry AVDD33 DVDD12 VSS PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TM TCLK
 + TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 RSTn BOD33 BOD12
 
-* core-domain controls up to AVDD33
-xupd AVDD33 DVDD12 VSS PD pd33 pdb33 level_up
-xutm AVDD33 DVDD12 VSS TM tm33 tmb33 level_up
-xuc4 AVDD33 DVDD12 VSS code4 c33_4 cb33_4 level_up
-xuc3 AVDD33 DVDD12 VSS code3 c33_3 cb33_3 level_up
-xuc2 AVDD33 DVDD12 VSS code2 c33_2 cb33_2 level_up
-xuc1 AVDD33 DVDD12 VSS code1 c33_1 cb33_1 level_up
-xuc0 AVDD33 DVDD12 VSS code0 c33_0 cb33_0 level_up
+* core-domain controls up to AVDD33; without DVDD12 they rest in power-down
+xupd AVDD33 DVDD12 VSS PD pd33 pdb33 level_up_pd
+xutm AVDD33 DVDD12 VSS pd33 pdb33 TM tm33 tmb33 level_up
+xuc4 AVDD33 DVDD12 VSS pd33 pdb33 code4 c33_4 cb33_4 level_up
+xuc3 AVDD33 DVDD12 VSS pd33 pdb33 code3 c33_3 cb33_3 level_up
+xuc2 AVDD33 DVDD12 VSS pd33 pdb33 code2 c33_2 cb33_2 level_up
+xuc1 AVDD33 DVDD12 VSS pd33 pdb33 code1 c33_1 cb33_1 level_up
+xuc0 AVDD33 DVDD12 VSS pd33 pdb33 code0 c33_0 cb33_0 level_up
 
 * reference
 xbias AVDD33 VSS pd33 pdb33 vbp vbn porb bias

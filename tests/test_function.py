@@ -49,7 +49,7 @@ def test_stuck_reset_counts_the_good_time():
     rstn, bod33, bod12 = ideal_outputs(time, avdd, dvdd, pd)
     wrong, _, _ = function.check(time, avdd, dvdd, pd, np.zeros_like(rstn), bod33, bod12)
     # RSTn judged high from 30 us after AVDD33 passes 3.0 V (91 us) to the end
-    expected = (1e-3 - 121e-6) / 0.1e-6
+    expected = (1e-3 - 121e-6) / (time[1] - time[0])
     assert wrong == pytest.approx(expected, rel=0.01)
 
 
@@ -84,11 +84,50 @@ def test_bod12_at_low_avdd33_counts_apart():
     assert wrong < low_rail
 
 
-def test_unpowered_outputs_are_not_judged():
-    time, avdd, dvdd, pd = scenario(((0, 3.3), (1e-3, 3.3)), dvdd_points=((0, 0), (1e-3, 0)))
-    zeros = np.zeros_like(time)
-    wrong, low_rail, judged = function.check(time, avdd, dvdd, pd, zeros, zeros, zeros)
-    assert (wrong, low_rail, judged) == (0, 0, 0)
+def test_outputs_are_judged_from_dvdd12_at_zero():
+    # DVDD12 ramps from 0 V in 100 us with AVDD33 at 0 V: every output is asserted
+    time, avdd, dvdd, pd = scenario(((0, 0), (1e-3, 0)), dvdd_points=((0, 0), (100e-6, DVDD), (1e-3, DVDD)))
+    asserted = (np.zeros_like(time), dvdd.copy(), dvdd.copy())
+    assert function.check(time, avdd, dvdd, pd, *asserted)[0] == 0
+    # an RSTn that follows DVDD12 from 0.29 to 0.43 V is caught at every point there
+    following = np.where((dvdd > 0.29) & (dvdd < 0.43), dvdd, 0.0)
+    wrong, _, _ = function.check(time, avdd, dvdd, pd, following, asserted[1], asserted[2])
+    expected = (0.43 - 0.29) / DVDD * 100e-6 / (time[1] - time[0])
+    assert wrong == pytest.approx(expected, rel=0.05)
+
+
+def test_a_pulse_between_grid_steps_is_caught():
+    # a 40 ns RSTn pulse at DVDD12 = 0.58 V, seen only at the simulated points
+    time = np.concatenate([np.linspace(0, 10e-6, 101), [10.02e-6, 10.04e-6, 10.06e-6],
+                           np.linspace(10.1e-6, 40e-6, 300)])
+    avdd = np.zeros_like(time)
+    dvdd = np.interp(time, [0, 20e-6], [0, DVDD])
+    pd = np.zeros_like(time)
+    rstn = np.where((time > 10.01e-6) & (time < 10.05e-6), dvdd, 0.0)
+    wrong, _, _ = function.check(time, avdd, dvdd, pd, rstn, dvdd, dvdd)
+    assert wrong == 2
+
+
+def test_core_domain_off_asserts_every_flag():
+    time, avdd, dvdd, pd = scenario(((0, 3.3), (1e-3, 3.3)),
+                                    dvdd_points=((0, DVDD), (400e-6, DVDD), (401e-6, 0.4), (1e-3, 0.4)))
+    rstn, bod33, bod12 = ideal_outputs(time, avdd, dvdd, pd)
+    # BOD33 left "good" while the core domain is down at 0.4 V
+    good_bod33 = np.where(time > 401e-6, 0.0, bod33)
+    wrong, _, _ = function.check(time, avdd, dvdd, pd, np.where(time > 401e-6, 0.0, rstn),
+                                 good_bod33, np.where(time > 401e-6, dvdd, bod12))
+    assert wrong > 1000
+
+
+def test_garbled_samples_fail():
+    time = np.linspace(0, 1e-4, 11)
+    values = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        function.check(time, values, values, values, values[:-1], values, values)
+    broken = values.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        function.check(time, values, values, values, broken, values, values)
 
 
 def test_bad_time_axis_fails():

@@ -9,31 +9,47 @@ def lagging(time, rail, threshold, lag_s, supply):
     return np.where(shifted > threshold, supply, 0.0)
 
 
+def pass_waves(threshold, lag_s=3e-6):
+    """AVDD33 at the fused runs' pass: 2.93 V, down to 2.845 V and up to 2.945 V at 5 mV/us."""
+    run = trim.fused_run(85, 1.2, 0)
+    times, levels = zip(*run.sources["avdd"].points)
+    time = np.linspace(0, times[-1], 20001)
+    rail = np.interp(time, times, levels)
+    waves = {"time": time, "v(xf.avdd33)": rail,
+             "v(xf.xdut.cmp33)": lagging(time, rail, threshold, lag_s, rail)}
+    return waves, run.windows
+
+
 def test_avdd_threshold_cancels_the_lag():
-    time = np.linspace(0, 175e-6, 17501)
-    rail = np.interp(time, [0, 20e-6, 45e-6, 105e-6, 165e-6, 175e-6], [0, 2.96, 2.96, 2.84, 2.96, 3.3])
-    for threshold in (2.893, 2.911):
-        waves = {"time": time, "v(xf.avdd33)": rail,
-                 "v(xf.xdut.cmp33)": lagging(time, rail, threshold, 3e-6, rail)}
-        assert trim.avdd_threshold(waves) == pytest.approx(threshold, abs=3e-4)
+    for threshold in (2.883, 2.911):
+        waves, windows = pass_waves(threshold)
+        assert trim.avdd_threshold(waves, windows, "trimmed") == pytest.approx(threshold, abs=3e-4)
+
+
+def test_a_threshold_outside_the_pass_fails():
+    waves, windows = pass_waves(2.80)
+    with pytest.raises(ValueError):
+        trim.avdd_threshold(waves, windows, "trimmed")
 
 
 def test_dvdd_thresholds_keep_hysteresis_and_remove_lag():
-    time = np.linspace(0, 400e-6, 40001)
-    avdd = np.full(time.size, 3.3)
-    rail = np.interp(time, [0, 180e-6, 230e-6, 280e-6, 290e-6, 340e-6, 390e-6, 400e-6],
-                     [1.1, 1.1, 1.0, 1.1, 1.1, 1.0, 1.1, 1.1])
+    run = trim.fused_run(27, 1.2, 27)
+    times, levels = zip(*run.sources["dvdd"].points)
+    tm_times, tm_levels = zip(*run.sources["tm"].points)
+    time = np.linspace(0, run.stop, 40001)
+    rail = np.interp(time, times, levels)
+    tm = np.interp(time, tm_times, tm_levels)
     shifted = np.interp(time - 2e-6, time, rail)
     good = True
     decision = np.zeros(time.size)
     for index, value in enumerate(shifted):
-        tm_high = time[index] < 285e-6
-        good = value > (1.045 if good or tm_high else 1.055)
+        good = value > (1.045 if good or tm[index] > 0.6 else 1.058)
         decision[index] = 3.3 if good else 0.0
-    waves = {"time": time, "v(xf.avdd33)": avdd, "v(xf.dvdd12)": rail, "v(xf.xdut.cmp12)": decision}
-    fall, rise = trim.dvdd_thresholds(waves)
+    waves = {"time": time, "v(xf.avdd33)": np.full(time.size, 3.3), "v(xf.dvdd12)": rail,
+             "v(xf.xdut.cmp12)": decision}
+    fall, rise = trim.dvdd_thresholds(waves, run.windows)
     assert fall == pytest.approx(1.045, abs=3e-4)
-    assert rise == pytest.approx(1.055, abs=3e-4)
+    assert rise == pytest.approx(1.058, abs=3e-4)
 
 
 def test_code_is_read_msb_first():
@@ -44,13 +60,45 @@ def test_code_is_read_msb_first():
     assert trim.code_from(waves, [f"v(tc{bit})" for bit in range(4, -1, -1)], 0.5, 0.6) == 0b10011
 
 
-def test_pass_order_puts_the_corner_last_and_refuses_others():
-    assert trim.pass_order(0) == [27, 85, 0]
-    assert trim.pass_order(27)[-1] == 27
+def test_plan_searches_first_and_ends_at_the_corner_temperature():
+    assert [run.temp for run in trim.plan(1.2, 27)] == [27, 0, 85, 27]
+    assert [run.temp for run in trim.plan(1.08, 0)] == [27, 85, 0]
+    assert [run.temp for run in trim.plan(1.32, 85)] == [27, 0, 85]
     with pytest.raises(ValueError):
-        trim.pass_order(125)
+        trim.plan(1.2, 125)
+
+
+def test_search_ends_on_the_eighth_edge_after_tm():
+    run = trim.search_run(1.2)
+    edges = [time for (time, level), (_, before) in zip(run.sources["tclk"].points[1:],
+                                                        run.sources["tclk"].points)
+             if level > before]
+    after = [edge for edge in edges if edge > trim.TM_SEARCH]
+    assert len(after) == 8
+    assert after[0] - trim.TM_SEARCH == pytest.approx(0.5e-6 + 10e-9, abs=1e-9)
+    assert run.windows["code"] > after[-1]
+
+
+def test_padded_sources_share_one_netlist():
+    table = trim.padded(trim.plan(1.08, 0))
+    for name in table[0]:
+        counts = {len(points[name]) for points in table}
+        assert len(counts) == 1
+        for points in table:
+            times = [time for time, _ in points[name]]
+            assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_deck_fuses_the_code_in_every_later_run(tmp_path):
+    deck, runs = trim.write_deck(tmp_path, "header.spice", "cells.spice",
+                                 {"vdd": 3.135, "dvdd": 1.08, "temp": 0})
+    text = deck.read_text()
+    assert text.count("reset") == len(runs) - 1
+    assert "alterparam trim4_v0=$fuse4" in text
+    assert 'set fuse4 = "$&fuse4"' in text
+    assert text.count("tran 0.1u") == len(runs)
 
 
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
-        trim.evaluate(tmp_path, 1.2, 27)
+        trim.evaluate(tmp_path, trim.plan(1.2, 27), 1.2)

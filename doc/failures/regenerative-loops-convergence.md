@@ -1,30 +1,42 @@
-# Whole-macro transients stopped at every regenerative flip
+# Whole-macro transients stopped at regenerative flips
 
 ## Failure
 Once every leaf cell worked in its own bench, the whole-macro benches stopped
-with "Timestep too small" at a different place in each run. ngspice named an
-npn13G2 unit of the bandgap every time, but the bandgap had settled long
-before. Saving every node up to the failing time showed what actually moved:
-the Schmitt trigger of a start-up hold timer in one run, the hysteresis loop
-of power_on_clamp in another. A small deck of clamp, bias, bandgap and ladder
-on a 1 ms ramp down reproduced it in seconds, at the clamp's trip.
+with "Timestep too small" at a different place in each run. In the first
+whole sign-off run 15 of 36 trim sessions, one trimcode sample, and the thresh
+and wake benches at slow_cold gave no value. ngspice named an npn13G2 unit of
+the bandgap every time, although the bandgap had settled long before.
 
 ## Cause
-The internal nodes of those loops carried only the gates and drains of
-0.3 um devices, so a flip had almost no node capacitance and the solver could
-not follow it even at the smallest step. Two identical timers flipping in the
-same step made it worse. The solver options we tried (KLU, rshunt, cshunt,
-gmin, abstol, reltol 1e-3) only moved the failure, and KLU brought failures
-of its own in the small deck. Turning the npn13G2 self-heating off
-(selft=0) was tried too, because the solver always named an npn13G2 unit.
-It made things worse: with it, a 100 us ramp stopped at the end of the
-start-up hold, and with the kit's default it ran through. The units keep
-the kit's thermal network.
+Saving every node up to the stop showed that each one came at a regenerative
+flip that the solver reached with a long step: a deglitch Schmitt trigger
+after HOLD let go or after a search decision, or the inverter after the
+start-up hold's capacitor. With a 1 us maximum step the solver came to the
+trip point with steps of 0.04 to 0.15 us, and the first Newton update from
+there landed far off. A model evaluated at that iterate returned NaN: with the
+kit's self-heating it was the VBIC thermal node, whose limiter bounds the
+change per iteration but not the value, and with self-heating off the ramp
+bench still ended all-NaN at the hold's inverter. ngspice keeps the last
+iterate as the start of the retry, so it never recovers from a NaN.
+
+The npn13G2 unit in the message is not the cause. In ngspice-45 VBIC is the
+only model of this kit with a convergence test (PSP and r3_cmc are OSDI
+models without one), so it is the one named whatever fails.
+
+An earlier note put the stops down to regenerative nodes with almost no
+capacitance. Wire loads of 2 to 5 fF on those nodes are estimated layout and
+stay, but they did not stop the failures: the step did.
 
 ## Fix
-Every node inside a regenerative loop now carries an estimated wire load,
-5 fF where it is routed (clamp, level_up outputs, trigger outputs) and 2 fF
-inside a trigger stack, as it will in layout. The macro has one start-up
-hold timer (startup_hold) instead of one in each deglitch instance, and the
-timer reads its capacitor through a plain inverter, because it only ramps up.
-The benches use Gear integration of order 2 with the default sparse solver.
+Every transient of the whole macro takes a 50 ns maximum step. The failing
+sessions finished with 20 ns, with thresholds equal within 0.03 mV. The slow
+ramps of the sim bench were tried with 0.2 us and stopped at tt where the
+deglitch let go at 2.99 V, so they take 50 ns too. Solver options (KLU, rshunt, cshunt, gmin, abstol,
+reltol 1e-3, trap integration) and self-heating off only moved the stop.
+
+The small step costs about 17 ms of CPU a time point on an idle core, more on
+a loaded one, so the benches were shortened to pay for it. Falling thresholds
+come from a fall and a rise at 5 or 10 mV/us with TM high, where the
+hysteresis does not act, and the mean of the two trips cancels the
+comparator's lag. Several measurements share one power-up where the
+temperature allows, and the sim sequence is split into two power-ups.
