@@ -4,12 +4,13 @@ reed-sentry outputs while DVDD12 ramps from 0 V, with AVDD33 at 0 V and at the c
 .include $ROOT/benches/macro_fixture.spi
 .model trim_sar_cosim d_cosim(simulation="$ROOT/build/cosim/trim_sar_cosim.so")
 
-* One run a DVDD12 ramp time: DVDD12 ramps up with AVDD33 at 0 V, holds 5 us
-* and drops. AVDD33 then comes up with DVDD12 absent, and 20 us later DVDD12
-* ramps up again, and the macro is watched for 40 us.
-.param tramp=1u
-vavdd avdd 0 pwl(0 0 {tramp + 11u} 0 {tramp + 21u} {vdd})
-vdvdd dvdd 0 pwl(0 0 {tramp} {dvdd} {tramp + 5u} {dvdd} {tramp + 6u} 0 {tramp + 41u} 0 {2 * tramp + 41u} {dvdd})
+* DVDD12 ramps to dtop in tfirst with AVDD33 at 0 V, holds 4 us and drops.
+* AVDD33 rises from ta in 10 us with DVDD12 absent, and from tsecond DVDD12
+* ramps at dvdd/tramp up to dend while the macro is watched.
+.param tfirst=1u dtop={dvdd} ta=10u tsecond=30u tramp=1u dend={dvdd}
+vavdd avdd 0 pwl(0 0 {ta} 0 {ta + 10u} {vdd})
+vdvdd dvdd 0 pwl(0 0 {tfirst} {dtop} {tfirst + 4u} {dtop} {tfirst + 5u} 0 {tsecond} 0
++ {tsecond + tramp * dend / dvdd} {dend})
 vpd pd 0 0
 vtm tm 0 0
 vtclk tclk 0 0
@@ -22,24 +23,40 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* The step of each run is a fiftieth of its ramp or less, so that a pulse on
-* an output is seen, and at most 50 ns where the macro wakes up.
+* Each run's step is at most a fiftieth of its ramp, so that a pulse on an
+* output is seen, and at most 0.1 us where the macro is up. The 1 ms ramp with
+* AVDD33 up stops at 0.7 V: above that the core logic has its full gain.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 83u 0 20n
+tran 0.1u 57u 0 20n
 wrdata lowrail_1us.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+alterparam tfirst=100u
+alterparam ta=110u
+alterparam tsecond=130u
 alterparam tramp=100u
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 281u 0 50n
+tran 0.1u 255u 0 50n
 wrdata lowrail_100us.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-alterparam tramp=1m
+alterparam tfirst=1m
+alterparam ta=2m
+alterparam tsecond=2m
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 2081u 0 0.2u
-wrdata lowrail_1ms.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+tran 1u 1006u 0 1u
+wrdata lowrail_1ms_avdd33_off.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+alterparam tfirst=0.1u
+alterparam dtop=0
+alterparam ta=1u
+alterparam tsecond=21u
+alterparam tramp=1m
+alterparam dend=0.7
+reset
+save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
+tran 0.1u 670u 0 0.1u
+wrdata lowrail_1ms_avdd33_on.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

@@ -51,9 +51,10 @@ def sim(folder):
 
 
 def lowrail(folder):
-    """Highest RSTn while a rail is low, and wrong flags, at every point of the three runs."""
+    """Highest RSTn while a rail is low, and wrong flags, at every point of the four runs."""
     highest, wrong = 0.0, 0
-    for name in ("lowrail_1us.txt", "lowrail_100us.txt", "lowrail_1ms.txt"):
+    for name in ("lowrail_1us.txt", "lowrail_100us.txt", "lowrail_1ms_avdd33_off.txt",
+                 "lowrail_1ms_avdd33_on.txt"):
         waves = read_wrdata(folder / name)
         time, avdd, dvdd = waves["time"], pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
         rstn = pick(waves, "rstn")

@@ -35,11 +35,11 @@ xdgood33 AVDD33 DVDD12 VSS good33 good33_c level_down
 xdgood12 AVDD33 DVDD12 VSS good12 good12_c level_down
 xdready AVDD33 DVDD12 VSS ready ready_c level_down
 
-* outputs
+* outputs, skewed so that they rest asserted below the thresholds of DVDD12
 xpdn pdn PD DVDD12 VSS sg13g2_inv_1
-xrst RSTn good33_c good12_c ready_c pdn DVDD12 VSS sg13g2_and4_1
-xbod33 BOD33 good33_c pdn DVDD12 VSS sg13g2_nand2_1
-xbod12 BOD12 good12_c pdn DVDD12 VSS sg13g2_nand2_1
+xrst DVDD12 VSS good33_c good12_c ready_c pdn RSTn reset_driver
+xbod33 DVDD12 VSS good33_c pdn BOD33 flag_driver
+xbod12 DVDD12 VSS good12_c pdn BOD12 flag_driver
 
 * trim search
 xsar DVDD12 VSS TCLK TM PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33

@@ -48,9 +48,13 @@ def lowrail_waves(pulse):
             "v(pd)": np.zeros_like(time), "v(rstn)": rstn, "v(bod33)": dvdd, "v(bod12)": dvdd}
 
 
-@pytest.mark.parametrize("order", [(0.0, 1.0, 0.5), (1.0, 0.5, 0.0)])
-def test_lowrail_gives_the_highest_rstn_of_the_three_runs(tmp_path, monkeypatch, capsys, order):
-    for name, pulse in zip(("lowrail_1us.txt", "lowrail_100us.txt", "lowrail_1ms.txt"), order):
+LOWRAIL_RUNS = ("lowrail_1us.txt", "lowrail_100us.txt", "lowrail_1ms_avdd33_off.txt",
+                "lowrail_1ms_avdd33_on.txt")
+
+
+@pytest.mark.parametrize("order", [(0.0, 1.0, 0.5, 0.2), (0.2, 0.5, 0.0, 1.0)])
+def test_lowrail_gives_the_highest_rstn_of_the_runs(tmp_path, monkeypatch, capsys, order):
+    for name, pulse in zip(LOWRAIL_RUNS, order):
         write(tmp_path / name, lowrail_waves(pulse))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     post.main(["lowrail"])
