@@ -12,13 +12,17 @@ export PATH := $(VENV)/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := trim_ladder
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
 .PHONY: all setup netlists cosim check-env check-corner block sim trim signoff test datasheet \
 	ramps layout lvs pex clean
 
-all: setup netlists cosim
+all: setup netlists cosim layout
 
 setup: $(VENV)/installed
 
@@ -77,7 +81,22 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
-datasheet ramps layout lvs pex:
+# drawn core: Magic Tcl scripts, then DRC, LVS and extraction by signoff
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py | check-env
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module" >&2; exit 1; }
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
+	@test -f $@ || { tail -20 build/layout/$*.log >&2; echo "magic wrote no $@" >&2; exit 1; }
+
+lvs: layout netlists
+	signoff run signoff/core.toml --only drc,lvs
+
+pex: layout netlists
+	signoff extract signoff/core.toml $(DRAWN)
+
+datasheet ramps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

@@ -27,6 +27,7 @@ rcb1 avdd33 cb1 1k
 rc0 0 c0 1k
 rcb0 avdd33 cb0 1k
 xladder avdd33 0 vbg c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 vref trim_ladder
+cwvref vref 0 20f
 
 * both comparators on VREF, their taps held above it
 rtop avdd33 tap 4.1meg

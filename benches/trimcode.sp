@@ -34,6 +34,7 @@ rcb2 cb2_src cb2 1k
 rcb3 cb3_src cb3 1k
 rcb4 cb4_src cb4 1k
 xladder avdd33 0 vbg c0 c1 c2 c3 c4 cb0 cb1 cb2 cb3 cb4 vref trim_ladder
+cwvref vref 0 20f
 
 * both comparators on VREF, their taps held above it
 rtop avdd33 tap 4.1meg

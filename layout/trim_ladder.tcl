@@ -241,12 +241,4 @@ save trim_ladder
 gds write trim_ladder.gds
 puts [exec $::env(PYTHON_EXE) $root/layout/resistor_layers.py trim_ladder.gds --kind rhigh]
 
-# LVS copy of the schematic without its wire-load capacitors
-set netlist [open $root/build/netlist/trim_ladder.spice]
-set lvs [open trim_ladder_lvs.spice w]
-foreach line [split [read -nonewline $netlist] \n] {
-    if {![string match CW* $line]} {puts $lvs $line}
-}
-close $netlist
-close $lvs
 quit -noprompt

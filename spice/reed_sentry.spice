@@ -17,6 +17,8 @@ xbias AVDD33 VSS pd33 pdb33 vbp vbn porb bias
 xbg AVDD33 VSS pd33 pdb33 vbp vbg bg_amp bg_amp bandgap
 xladder AVDD33 VSS vbg c33_0 c33_1 c33_2 c33_3 c33_4 cb33_0 cb33_1 cb33_2 cb33_3 cb33_4 vref
 + trim_ladder
+* route from the drawn ladder to both comparators, estimated
+cwvref vref VSS 20f
 
 * rail sensing
 xdiv33 AVDD33 VSS pd33 tapf33 tapr33 divider_avdd

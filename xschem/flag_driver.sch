@@ -73,3 +73,12 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 900 -530 0 0 {name=l19 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 900 -470 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 620 -200 0 0 {name=C1
+w=3u
+l=3u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l900 sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l901 sig_type=std_logic lab=DVDD12}
+T {3u x 3u, about 14 fF to DVDD12: Y follows a fast DVDD12 ramp, so the flag reads asserted before the gates have gain} 660 -160 0 0 0.2 0.2 {}

@@ -147,3 +147,12 @@ footprint=1206
 device="wire load"}
 C {devices/lab_pin.sym} 1800 -530 0 0 {name=l43 sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 1800 -470 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1460 -200 0 0 {name=C1
+w=3u
+l=3u
+m=1
+model=cap_cmim
+spiceprefix=X}
+C {devices/lab_pin.sym} 1460 -230 0 0 {name=l900 sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 1460 -170 0 0 {name=l901 sig_type=std_logic lab=DVDD12}
+T {3u x 3u, about 14 fF to DVDD12: nand follows a fast DVDD12 ramp, so MN5 holds Y low before the gates have gain} 1500 -160 0 0 0.2 0.2 {}

@@ -1288,11 +1288,3 @@ C {lab_pin.sym} 120 1270 0 0 {name=l339 sig_type=std_logic lab=s4_1}
 C {lab_pin.sym} 80 1300 0 0 {name=l340 sig_type=std_logic lab=C4}
 C {lab_pin.sym} 120 1330 0 0 {name=l341 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 120 1300 0 0 {name=l342 sig_type=std_logic lab=VSS}
-C {capa.sym} 1500 0 0 0 {name=CWVREF
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1500 -30 0 0 {name=l343 sig_type=std_logic lab=VREF}
-C {lab_pin.sym} 1500 30 0 0 {name=l344 sig_type=std_logic lab=VSS}
-T {wire load estimate: VREF runs to the comparators} 1520 -10 0 0 0.2 0.2 {}
