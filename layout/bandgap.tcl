@@ -1,5 +1,4 @@
-# bandgap layout: npn13G2 8:64 array, rppd string row, amplifier and start-up
-# Run from the repository root:
+# bandgap layout, run from the repository root with
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bandgap.tcl
 
 set out build/layout
@@ -33,12 +32,12 @@ proc place {cell x y} {
     box $x $y $x $y
     getcell $cell child 0 0
 }
-# Generators centre the cell box, so a device with gate contacts on one side
-# only sits 0.095 um off its origin; this puts its diffusion centre at y.
+# The generators centre the cell box, so a device with gate contacts on one
+# side only has its diffusion 0.095 um off the origin. This puts it back on y.
 proc place_centred {cell x y side} {
     place $cell $x [expr {$y - 0.095 * $side}]
 }
-# Well or substrate tie: diffusion with contacts held 0.12 um inside
+# Tie with its contacts 0.12 um inside the diffusion
 proc tie {diff cont x1 y1 x2 y2} {
     rect $diff $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -50,7 +49,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Kit npn cell, kept as its GDS because Magic's own npn generator fails the deck
+# The kit's npn13G2 is read as GDS because Magic's npn generator fails the deck.
 gds readonly true
 gds flatglob *CDNS*
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
@@ -80,10 +79,8 @@ load bandgap
 # npn array
 # ---------------------------------------------------------------------------
 
-# 11 x 10 units with a ring of dummies; neighbouring units share their
-# substrate rings, so the pitch is the ring-to-ring distance of the kit cell.
-set pitch_x 5.8
-set pitch_y 6.21
+# Neighbouring units share their substrate rings, so the pitch is the
+# ring-to-ring distance of the kit cell.
 proc cx {i} { expr {4.0 + 5.8 * $i} }
 proc cy {j} { expr {4.0 + 6.21 * $j} }
 set array_left  [expr {[cx 0] - 3.15}]
@@ -133,8 +130,7 @@ for {set j 0} {$j <= 8} {incr j} {
     via via2 $nq_trunk [expr {$y + 2.4}]
 }
 
-# Substrate rings: contacts on every horizontal ring line, tied to the
-# emitter columns at each crossing
+# Ring contacts, tied to the emitter columns at every crossing
 for {set k 0} {$k <= 10} {incr k} {
     set y0 [expr {$array_bottom + 6.21 * $k}]
     rect psd $array_left $y0 $array_right [expr {$y0 + 0.5}]
@@ -186,7 +182,7 @@ for {set p 0} {$p <= 35} {incr p} {
     }
 }
 
-# Head positions: top and bottom contact centres
+# Head centres
 proc top_y {p} { global ry head; expr {$ry + $head($p)} }
 proc bot_y {p} { global ry head; expr {$ry - $head($p)} }
 
@@ -197,7 +193,7 @@ set track(bot,A) [expr {$ry - 27.9}]
 set track(bot,B) [expr {$ry - 28.5}]
 set track(bot,P) [expr {$ry - 29.1}]
 
-# Head to track: a Metal1 riser and a via onto the Metal2 track
+# Metal1 riser from a head to a Metal2 track
 proc riser {p end track_y} {
     set x [rx $p]
     if {$end eq "top"} {
@@ -236,7 +232,7 @@ set x_vbg [expr {[rx 2] + 0.45}]
 via via2 $x_vbg [top_y 2]
 foreach p {32 33 34} { via via2 [rx $p] [top_y $p] }
 
-# Dummies: both heads on VSS through side rails to the bottom bus
+# Dummy heads to VSS through side rails
 set vss_bus_y0 $array_bottom
 rect metal1 $array_right $vss_bus_y0 101.0 [expr {$vss_bus_y0 + 0.5}]
 foreach p {0 35} side {-1 1} {
@@ -248,7 +244,7 @@ foreach p {0 35} side {-1 1} {
 }
 
 # ---------------------------------------------------------------------------
-# Channel above the array: na and nq from the array to the row
+# na and nq between the array and the row
 # ---------------------------------------------------------------------------
 
 set y_nq 64.3
@@ -264,7 +260,7 @@ via via2 [rx 34] $y_nq
 via via2 [rx 33] $y_na
 
 # ---------------------------------------------------------------------------
-# Amplifier and start-up, lower band (y 72.5): NMOS, input pair, pu and pre
+# Lower band: NMOS, input pair, XMpu and XMpre
 # ---------------------------------------------------------------------------
 
 set yn 72.5
@@ -275,12 +271,12 @@ set y_vbg   68.9
 set y_start 68.3
 set y_low   67.7
 
-# Column of a device dropped to a bus: Metal2 down to a via onto Metal3
+# Device column down to a Metal3 bus
 proc drop {x y_from y_bus} {
     vwire metal2 $x $y_from $y_bus 0.2
     via via2 $x $y_bus
 }
-# Gate pad raised to a strap or via stack
+# Gate pad to a strap
 proc raise {x y_from y_to} {
     vwire metal2 $x $y_from $y_to
 }
@@ -352,7 +348,7 @@ set y_gate_strap [expr {$yn + 2.0}]
 foreach dx {-2.19 2.19} { raise [expr {$xo + $dx}] [expr {$yn + 1.22}] $y_gate_strap }
 pin GATE metal2 [expr {$xo - 2.34}] [expr {$y_gate_strap - 0.15}] [expr {$xo + 2.34}] [expr {$y_gate_strap + 0.15}]
 
-# XMsd; its 0.3 um columns get extra Metal1 for the area rule
+# XMsd, with extra Metal1 on its narrow columns for the area rule
 set xs 38.0
 place_centred $cell_sd $xs $yn -1
 foreach dx {-4.19 4.19} {
@@ -403,7 +399,7 @@ foreach i {7 8 9 10} {
 }
 
 # ---------------------------------------------------------------------------
-# Upper band (y 82): XMload and XMtail in the AVDD33 well
+# Upper band: XMload and XMtail in the AVDD33 well
 # ---------------------------------------------------------------------------
 
 set yl 82.0
@@ -476,7 +472,7 @@ vwire metal4 $x_vbg_link $y_vbg $y_top_vbg
 via via3 $x_vbg_link $y_top_vbg
 
 # ---------------------------------------------------------------------------
-# Miller capacitor over the lower band: plate on VBG, top on AMP
+# Miller capacitor over the lower band, top plate on AMP
 # ---------------------------------------------------------------------------
 
 set xc 50.0
