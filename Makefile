@@ -13,8 +13,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 VLNGGEN := $(firstword $(wildcard /usr/local/share/ngspice/scripts/vlnggen /usr/share/ngspice/scripts/vlnggen))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := trim_ladder
+DRAWN := trim_ladder bandgap comparator
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(DRAWN))
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
@@ -82,7 +83,12 @@ test: all
 	$(MAKE) signoff
 
 # drawn core: Magic Tcl scripts, then DRC, LVS and extraction by signoff
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LVS_NETLISTS)
+
+# LVS compares each drawn cell with its schematic less the estimated wire loads
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p build/lvs
+	grep -v '^CW' $< > $@
 
 build/layout/%.gds: layout/%.tcl layout/resistor_layers.py | check-env
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it must name a Python with the klayout module" >&2; exit 1; }

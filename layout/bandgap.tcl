@@ -501,4 +501,5 @@ pin AMP metal3 80.0 [expr {$y_amp - 0.15}] 81.0 [expr {$y_amp + 0.15}]
 select top cell
 puts "bandgap bbox [box values]"
 gds write $out/bandgap.gds
+puts [exec $::env(PYTHON_EXE) layout/resistor_layers.py $out/bandgap.gds --kind rppd]
 quit -noprompt
