@@ -47,15 +47,16 @@ RATE_TRIMMED = 5e3
 RATE_DVDD = 10e3
 RATE_UNTRIMMED = 10e3
 
-# a trimmed threshold lies within 2.895 V +- 20 mV at 0 to 85 C, the lag at
-# 5 mV/us is under 25 mV
+# A trimmed threshold lies within 2.895 V +- 20 mV at 0 to 85 C, and the lag
+# at 5 mV/us is under 25 mV. An untrimmed one may lie anywhere the trim can
+# reach (2.75 to 3.05 V), with up to 30 mV of lag at 10 mV/us.
 PASS_TOP = 2.93
 PASS_BOTTOM = 2.845
 PASS_END = 2.945
 DVDD_TOP = 1.11
 DVDD_BOTTOM = 0.98
-UNTRIMMED_TOP = 3.09
-UNTRIMMED_BOTTOM = 2.76
+UNTRIMMED_TOP = 3.10
+UNTRIMMED_BOTTOM = 2.68
 
 RAIL_RAMP = 10e-6
 SETTLE_END = 22e-6          # bandgap settled, hold and deglitch released

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 120 -370 0 0 {name=l3 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l4 sig_type=std_logic lab=DVDD12}
 T {thick oxide, lifts inb within a few ns once IN falls. Against M2 it sets the falling IN trip, 0.5 to 0.7 V} 140 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 -400 0 0 {name=M2
-w=0.6u
+w=2u
 l=0.5u
 ng=1
 m=1
@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 380 -430 0 0 {name=l5 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 380 -370 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {only pull-down on inb. Against M5 it sets the rising IN trip, 1.2 to 1.7 V} 400 -360 0 0 0.2 0.2 {}
+T {only pull-down on inb. Against M5 it sets the rising IN trip, 0.96 to 1.06 V, under the 1.5 V from which outputs must be right (0.6u gave 1.71 V at fast_hot)} 400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -200 0 0 {name=M5
 w=0.15u
 l=0.13u
