@@ -3,6 +3,7 @@
 CORNER ?= tt
 SEED ?= 7
 CORNERS := tt slow_cold fast_hot
+CROSSED := fast_hot_low slow_bcs fast_wcs
 
 # Python packages of the measurement code, pinned, in a virtual environment of
 # the project's own; signoff's post and command benches find it first on PATH.
@@ -20,7 +21,7 @@ LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(DRAWN))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup netlists cosim check-env check-corner block sim trim signoff test datasheet \
+.PHONY: all setup crossed layout-plots netlists cosim check-env check-corner block sim trim signoff test datasheet \
 	ramps layout lvs pex clean
 
 all: setup netlists cosim layout
@@ -37,7 +38,7 @@ check-env:
 	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2" >&2; exit 1; }
 
 check-corner:
-	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 1;; esac
+	@case " $(CORNERS) $(CROSSED) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 1;; esac
 
 netlists: check-env $(NETLISTS)
 
@@ -62,6 +63,18 @@ build/cosim/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 # design bench of one block: make block DECK=benches/blocks/bandgap_temp.sp CORNER=tt
 block: setup netlists check-corner
 	$(PYTHON) -m reed_sentry.blocksim $(DECK) --corner $(CORNER)
+
+# every design bench once at the crossed corners, outside sign-off: make -j8 crossed
+BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+CROSSED_LOGS := $(foreach deck,$(BLOCK_DECKS),$(foreach corner,$(CROSSED),build/crossed/$(deck).$(corner).log))
+
+crossed: $(CROSSED_LOGS)
+	@grep -L "^Note: Simulation executed\|^Note: No .plot" $^ | sed 's/^/no clean end: /' || true
+
+build/crossed/%.log: | setup netlists
+	@mkdir -p build/crossed
+	-$(PYTHON) -m reed_sentry.blocksim benches/blocks/$(word 1,$(subst ., ,$*)).sp \
+	  --corner $(word 2,$(subst ., ,$*)) > $@ 2>&1
 
 # whole macro on transistors at one corner, with a plot of its waveforms
 sim: all check-corner
@@ -95,6 +108,9 @@ build/layout/%.gds: layout/%.tcl layout/resistor_layers.py | check-env
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log >&2; exit 1; }
 	@test -f $@ || { tail -20 build/layout/$*.log >&2; echo "magic wrote no $@" >&2; exit 1; }
+
+layout-plots: layout
+	@for cell in $(DRAWN); do $(PYTHON_EXE) layout/snapshot.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png; done
 
 lvs: layout netlists
 	signoff run signoff/core.toml --only drc,lvs

@@ -9,11 +9,22 @@ CORNERS = {
                  "dio": "dio_ff", "vdd": 3.63, "dvdd": 1.32, "temp": 85},
 }
 
+# crossings that the specification's ranges allow, for design benches outside sign-off
+CROSSED = {
+    "fast_hot_low": {"mos": "mos_ff", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs",
+                     "dio": "dio_ff", "vdd": 3.135, "dvdd": 1.08, "temp": 85},
+    "slow_bcs": {"mos": "mos_ss", "res": "res_bcs", "cap": "cap_bcs", "hbt": "hbt_bcs",
+                 "dio": "dio_ss", "vdd": 3.135, "dvdd": 1.08, "temp": 0},
+    "fast_wcs": {"mos": "mos_ff", "res": "res_wcs", "cap": "cap_wcs", "hbt": "hbt_wcs",
+                 "dio": "dio_ff", "vdd": 3.63, "dvdd": 1.32, "temp": 85},
+}
+
 
 def corner(name):
-    if name not in CORNERS:
-        raise SystemExit(f"unknown corner '{name}', expected one of {', '.join(CORNERS)}")
-    return CORNERS[name]
+    table = {**CORNERS, **CROSSED}
+    if name not in table:
+        raise SystemExit(f"unknown corner '{name}', expected one of {', '.join(table)}")
+    return table[name]
 
 
 def header(name, models_dir, mismatch=False):

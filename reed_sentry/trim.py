@@ -66,8 +66,10 @@ CLOCK_PERIOD = 10e-6
 SEARCH_EDGES = 8            # TCODE is valid on the eighth edge after TM rises
 CODE_BITS = range(4, -1, -1)
 UNTRIMMED_CODE = 0b10000
+INPUT_STAGGER = 0.2e-6
 
 SAVED = ("v(xf.avdd33)", "v(xf.dvdd12)", "v(xf.xdut.cmp33)", "v(xf.xdut.cmp12)")
+LADDER_CODE = tuple(f"v(xf.xdut.code{bit})" for bit in CODE_BITS)
 
 
 class Run:
@@ -116,7 +118,8 @@ def fused_run(temp, dvdd, corner_temp):
     """Power-up with the fused code at one temperature; the corner's own adds DVDD12 and untrimmed."""
     run = Run(f"fused_{temp}c", temp, dvdd)
     avdd, tm = run.sources["avdd"], run.sources["tm"]
-    tm.to(dvdd, 1e-6)
+    tm.hold_until(5e-6)
+    tm.step(dvdd)
     for bit in CODE_BITS:
         run.sources[f"trim{bit}"] = Wave(("fuse", bit))
     avdd.to(PASS_TOP, RAIL_RAMP)
@@ -141,14 +144,17 @@ def fused_run(temp, dvdd, corner_temp):
         supply.ramp(DVDD_TOP, RATE_DVDD)
     supply.to(dvdd, 1e-6)
 
-    # untrimmed: TM high again, TRIM back to 10000
-    tm.hold_until(supply.end)
-    tm.step(dvdd)
+    # untrimmed: TRIM back to 10000 a bit at a time, then TM high again.
+    # d_cosim lost one of several input changes that fell in the same time step.
+    change = supply.end
     for bit in CODE_BITS:
         wave = run.sources[f"trim{bit}"]
-        wave.hold_until(supply.end)
+        wave.hold_until(change)
         wave.step(dvdd if (UNTRIMMED_CODE >> bit) & 1 else 0.0)
-    avdd.hold_until(supply.end)
+        change += INPUT_STAGGER
+    tm.hold_until(change)
+    tm.step(dvdd)
+    avdd.hold_until(change)
     avdd.to(UNTRIMMED_TOP, 2e-6)
     avdd.hold_until(avdd.end + 2e-6)
     run.windows["untrimmed_fall"] = avdd.end
@@ -254,10 +260,11 @@ def write_deck(folder, header_path, netlist_path, settings):
                     block.append(f"alterparam {v}={level_text(level, dvdd)}")
             block.append("reset")
         block.append(f"option temp={run.temp}")
+        vectors = SAVED + LADDER_CODE
         if run.name == "search":
-            vectors = SAVED + tuple(f"v(tc{bit})" for bit in CODE_BITS)
+            vectors += tuple(f"v(tc{bit})" for bit in CODE_BITS)
         else:
-            vectors = SAVED + tuple(f"v(trim{bit})" for bit in CODE_BITS)
+            vectors += tuple(f"v(trim{bit})" for bit in CODE_BITS)
         block.append("save " + " ".join(vectors))
         block.append(f"tran 0.1u {run.stop:.9g} 0 {MAX_STEP:.3g}")
         block.append(f"wrdata {run.name}.txt " + " ".join(vectors))
@@ -308,12 +315,22 @@ def dvdd_thresholds(waves, windows):
     return fall + lag, rise - lag
 
 
+def check_code(waves, windows, expected, half):
+    """The code that reaches the level shifters, at the start of each pass, is the one meant."""
+    for key, code in expected.items():
+        if key in windows:
+            seen = code_from(waves, LADDER_CODE, windows[key], half)
+            if seen != code:
+                raise ValueError(f"the ladder saw code {seen:05b} at the {key} pass, not {code:05b}")
+
+
 def evaluate(folder, runs, dvdd):
     """Figures of one trim session from the waveforms that its deck wrote."""
     half = 0.5 * dvdd
     search = runs[0]
     waves = read_wrdata(folder / f"{search.name}.txt")
     code = code_from(waves, [f"v(tc{bit})" for bit in CODE_BITS], search.windows["code"], half)
+    check_code(waves, search.windows, {"trimmed_fall": code}, half)
     figures = {"tcode": code, "vth33_fall_27c": avdd_threshold(waves, search.windows, "trimmed")}
 
     for run in runs[1:]:
@@ -321,6 +338,8 @@ def evaluate(folder, runs, dvdd):
         fused = code_from(waves, [f"v(trim{bit})" for bit in CODE_BITS], SETTLE_END, half)
         if fused != code:
             raise ValueError(f"TRIM was driven with {fused:05b}, but the search gave {code:05b}")
+        check_code(waves, run.windows, {"trimmed_fall": code, "dvdd_tm_low_fall": code,
+                                        "untrimmed_fall": UNTRIMMED_CODE}, half)
         if "trimmed_fall" in run.windows:
             figures[f"vth33_fall_{run.temp}c"] = avdd_threshold(waves, run.windows, "trimmed")
         if "dvdd_tm_high_fall" in run.windows:

@@ -102,3 +102,23 @@ def test_deck_fuses_the_code_in_every_later_run(tmp_path):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         trim.evaluate(tmp_path, trim.plan(1.2, 27), 1.2)
+
+
+def test_a_code_that_did_not_reach_the_ladder_fails():
+    time = np.array([0.0, 1.0])
+    waves = {"time": time}
+    for bit, level in zip(range(4, -1, -1), (1.2, 1.2, 0.0, 0.0, 0.0)):
+        waves[f"v(xf.xdut.code{bit})"] = np.full(2, level)
+    trim.check_code(waves, {"untrimmed_fall": 0.5}, {"untrimmed_fall": 0b11000}, 0.6)
+    with pytest.raises(ValueError):
+        trim.check_code(waves, {"untrimmed_fall": 0.5}, {"untrimmed_fall": 0b10000}, 0.6)
+
+
+def test_trim_bits_and_tm_never_change_together():
+    run = trim.fused_run(27, 1.2, 27)
+    changes = []
+    for name in ["tm"] + [f"trim{bit}" for bit in range(5)]:
+        points = run.sources[name].points
+        changes += [round(time, 9) for (time, level), (_, before) in zip(points[1:], points)
+                    if level != before and time > 2e-6]
+    assert len(changes) == len(set(changes))

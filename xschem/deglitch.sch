@@ -115,7 +115,7 @@ model=cap_cmim
 spiceprefix=X}
 C {devices/lab_pin.sym} 880 170 0 0 {name=l95 sig_type=std_logic lab=integ}
 C {devices/lab_pin.sym} 880 230 0 0 {name=l96 sig_type=std_logic lab=VSS}
-T {11u x 11u, 0.18 pF: the Schmitt swing at IU takes about 1.8 us} 920 240 0 0 0.2 0.2 {}
+T {11u x 11u, 0.18 pF: integ reaches mid-rail at IU in about 1.5 us} 920 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 200 0 0 {name=MD1
 w=0.3u
 l=3u
@@ -125,33 +125,9 @@ model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 1160 170 0 0 {name=l97 sig_type=std_logic lab=AVDD33}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l98 sig_type=std_logic lab=integ}
-C {devices/lab_pin.sym} 1160 230 0 0 {name=l99 sig_type=std_logic lab=MD_p}
+C {devices/lab_pin.sym} 1160 230 0 0 {name=l99 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 1160 200 0 0 {name=l100 sig_type=std_logic lab=AVDD33}
-T {Schmitt on the integrator} 1180 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MD2
-w=0.3u
-l=3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l101 sig_type=std_logic lab=MD_p}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l102 sig_type=std_logic lab=integ}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l103 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l104 sig_type=std_logic lab=AVDD33}
-T {0.3u/3u as the first PMOS} 1440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1660 200 0 0 {name=MD3
-w=0.3u
-l=3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1680 170 0 0 {name=l105 sig_type=std_logic lab=MD_p}
-C {devices/lab_pin.sym} 1640 200 0 0 {name=l106 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 1680 230 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l108 sig_type=std_logic lab=AVDD33}
-T {feedback, lowers the falling threshold} 1700 240 0 0 0.2 0.2 {}
+T {inverter on the integrator, long to keep the crowbar while integ passes mid-rail near 0.2 uA. No hysteresis: integ ramps at a fixed slope either way, and a regenerative trigger here flipped faster than the solver could follow} 1180 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 400 0 0 {name=MD4
 w=0.3u
 l=6u
@@ -159,35 +135,11 @@ ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 370 0 0 {name=l109 sig_type=std_logic lab=MD_n}
+C {devices/lab_pin.sym} 120 370 0 0 {name=l109 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 80 400 0 0 {name=l110 sig_type=std_logic lab=integ}
 C {devices/lab_pin.sym} 120 430 0 0 {name=l111 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 120 400 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {0.3u/6u: NMOS long to match the PMOS strength} 140 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 400 0 0 {name=MD5
-w=0.3u
-l=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 380 370 0 0 {name=l113 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 340 400 0 0 {name=l114 sig_type=std_logic lab=integ}
-C {devices/lab_pin.sym} 380 430 0 0 {name=l115 sig_type=std_logic lab=MD_n}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {as the first NMOS} 400 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 400 0 0 {name=MD6
-w=0.3u
-l=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 640 370 0 0 {name=l117 sig_type=std_logic lab=AVDD33}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l118 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 640 430 0 0 {name=l119 sig_type=std_logic lab=MD_n}
-C {devices/lab_pin.sym} 640 400 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {feedback, raises the rising threshold} 660 440 0 0 0.2 0.2 {}
+T {0.3u/6u: NMOS long to match the PMOS strength, so the trip sits near mid-rail} 140 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 400 0 0 {name=MIOp
 w=0.6u
 l=0.5u
@@ -220,21 +172,6 @@ device="wire load"}
 C {devices/lab_pin.sym} 1800 370 0 0 {name=l202 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 1800 430 0 0 {name=l203 sig_type=std_logic lab=VSS}
 T {estimated wire load of the deglitch trigger output} 1830 380 0 0 0.2 0.2 {}
-C {capa.sym} 2200 -400 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2200 -430 0 0 {name=lwCW3 sig_type=std_logic lab=MD_p}
-C {devices/lab_pin.sym} 2200 -370 0 0 {name=lwCW3b sig_type=std_logic lab=VSS}
-T {estimated wire loads inside the trigger} 2230 -420 0 0 0.2 0.2 {}
-C {capa.sym} 2200 -280 0 0 {name=CW4
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {devices/lab_pin.sym} 2200 -310 0 0 {name=lwCW4 sig_type=std_logic lab=MD_n}
-C {devices/lab_pin.sym} 2200 -250 0 0 {name=lwCW4b sig_type=std_logic lab=VSS}
 T {estimated wire loads: 2 fF on internal nets, 5 fF on outputs that leave the cell} 2600 -660 0 0 0.2 0.2 {}
 C {capa.sym} 2600 -600 0 0 {name=CW5
 m=1

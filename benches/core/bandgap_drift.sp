@@ -1,6 +1,7 @@
 reed-sentry bandgap alone: VBG at 0, 27 and 85 C after a start from power-down
-* The bias cell feeds VBP, and the drawn trim ladder at code 10000 loads VBG
-* with the comparator gates on VREF, as in the macro.
+* VBP comes from a PMOS unit of the bias cell's mirror carrying a PTAT current,
+* as the bias cell's own does (it goes as T/R of rppd), and the drawn trim
+* ladder at code 10000 loads VBG with the comparator gates on VREF.
 
 vsup sup 0 pwl(0 0 5u {vdd})
 rsup sup avdd33 10
@@ -13,7 +14,8 @@ bpdb pdb_src 0 v=v(avdd33)*(1-v(pdl))
 rpd pd_src pd33 1k
 rpdb pdb_src pdb33 1k
 
-xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias
+xpb vbp vbp avdd33 avdd33 sg13_hv_pmos w=4u l=4u ng=1 m=1
+bpb vbp 0 i={250n / 300.15} * (temper + 273.15) * min(v(pdb33), 1)
 xbg avdd33 0 pd33 pdb33 vbp vbg bg_amp bg_amp bandgap
 
 * code 10000 through 1 kOhm
