@@ -28,7 +28,16 @@ capacitance. Wire loads of 2 to 5 fF on those nodes are estimated layout and
 stay, but they did not stop the failures: the step did.
 
 ## Fix
-Every transient of the whole macro takes a 50 ns maximum step. The failing
+The step alone was not enough. With a 50 ns maximum step the sim bench still
+stopped at slow_cold where the AVDD33 deglitch let go on a slow ramp, and one
+trim session at slow_cold stopped where the DVDD12 deglitch let go on a TM-high
+ramp, both at steps of 20 to 35 ns. The deglitch now reads its integrator with
+a plain inverter of the same long devices instead of a Schmitt trigger, as the
+start-up hold already did. The integrator ramps at a fixed slope whichever way
+it goes, so the inverter passes its threshold once and needs no hysteresis,
+and there is no regenerative flip left in the path.
+
+Every transient of the whole macro takes a 50 ns maximum step as well. The failing
 sessions finished with 20 ns, with thresholds equal within 0.03 mV. The slow
 ramps of the sim bench were tried with 0.2 us and stopped at tt where the
 deglitch let go at 2.99 V, so they take 50 ns too. Solver options (KLU, rshunt, cshunt, gmin, abstol,
