@@ -16,10 +16,11 @@ not move with temperature or process.
 
 ```
  AVDD33 ─► divider_avdd ─ TAPF/TAPR ─► comparator ─► deglitch ─┐     level_down (DVDD12)
-                ▲ tap select ◄──────────────┘                  ├─ good, ready ─► RSTn
- DVDD12 ─► divider_dvdd ─ TAPF/TAPR ─► comparator ─► deglitch ─┘             ─► BOD33, BOD12
+                ▲ tap select ◄──────────────┘                  ├─ good, ready ─► reset_driver ─► RSTn
+ DVDD12 ─► divider_dvdd ─ TAPF/TAPR ─► comparator ─► deglitch ─┘              flag_driver ─► BOD33, BOD12
                 ▲ tap select ◄──────────────┘    ▲ VREF
- bias ─► bandgap (npn13G2 8:64) ─ VBG ─► trim_ladder ◄─ code[4:0] ◄─ level_up ◄─ PD, TM
+ bias ─► bandgap (npn13G2 8:64) ─ VBG ─► trim_ladder ◄─ code[4:0] ◄─ level_up ◄─ TM, code
+ PD ─► level_up_pd ─ pd33 (asserted without DVDD12) ─► every AVDD33-side block, level_up resets
  power_on_clamp ─ POR ─► bias and bandgap held off, startup_hold ─ HOLD ─► taps and deglitch
  trim_sar (d_cosim, DVDD12 domain): TM ? search : TRIM ─► code[4:0], result ─► TCODE[4:0]
 ```
@@ -27,7 +28,24 @@ not move with temperature or process.
 Everything left of level_down runs on AVDD33 with sg13_hv devices. The leaf
 cells are xschem schematics in `xschem/`, the top level `spice/reed_sentry.spice`
 only wires them with a few kit logic cells, and `rtl/trim_sar.sv` is the trim
-search, run in ngspice through d_cosim and Verilator.
+search, run in ngspice through d_cosim and Verilator. Without DVDD12 the PD
+shifter rests in power-down and resets the other shifters, so the AVDD33 side
+draws leakage only. The output drivers are skewed toward their asserted level,
+so RSTn, BOD33 and BOD12 read asserted from DVDD12 = 0 V up.
+
+The drawn core is the bandgap with its npn13G2 array, the trim ladder and the
+comparator, each one Magic Tcl script in `layout/`. The npn units form a
+common-centroid array with a ring of dummies, the ladder's tap units stand in
+one row with a dummy at each end, and the input pairs of the bandgap amplifier
+and the comparator are common-centroid. signoff/core.toml checks their DRC and
+LVS and holds one row on each cell alone, on its extracted netlist. The macro
+benches still simulate their schematics (see signoff/pending).
+
+| Cell | Size (um) | Area (um2) | Plot |
+|---|---|---|---|
+| bandgap | 100.4 x 85.6 | 8588 | doc/plots/bandgap_layout.png |
+| trim_ladder | 183.6 x 74.6 | 13694 | doc/plots/trim_ladder_layout.png |
+| comparator | 83.3 x 17.6 | 1466 | doc/plots/comparator_layout.png |
 
 ## Pins
 
@@ -83,10 +101,11 @@ waveform by `python3 -m reed_sentry.plots sim`.
 
 ## Commands
 
-Sign-off needs the `signoff` command on PATH, with ngspice, xschem, Verilator
-and the IHP SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line
-reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that the items in
-`signoff/pending` are still open.
+Sign-off needs the `signoff` command on PATH, with ngspice, xschem, Verilator,
+Magic, Netgen, KLayout (its Python module under `PYTHON_EXE`) and the IHP
+SG13G2 kit under `PDK_ROOT`. Only a `signoff run` whose last line reads SIGNOFF
+PASS is signed off; SIGNOFF OPEN means that the items in `signoff/pending` are
+still open.
 
 On a fresh machine these two commands do all the set-up:
 
@@ -98,18 +117,24 @@ make test             # pytest, then signoff run on every configuration in signo
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | sim bench at one corner, and a plot in build/plots/ |
-| `make trim CORNER=tt SEED=7` | the production trim of one mismatch sample: prints TCODE and the trimmed threshold at 0, 27 and 85 C |
+| `make trim CORNER=tt SEED=7` | the production trim of one mismatch sample (schematic netlists): prints TCODE and the trimmed threshold at 0, 27 and 85 C |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make test` | the Python tests, then `make signoff` |
+| `make layout`, `make lvs`, `make pex` | the drawn core: GDS from the Magic scripts, DRC and LVS, extracted netlists (all under build/) |
+| `make layout-plots` | the layout PNGs in doc/plots/, written by layout/snapshot.py |
 | `make block DECK=benches/blocks/X.sp CORNER=tt` | one design bench of a leaf cell |
+| `make -j8 crossed` | every design bench at the crossed corners, logs in build/crossed/ |
+| `make setup` | the pinned Python packages (requirements.txt) in .venv; every target above runs it |
 
 Corners are tt (27 C, 3.3 V, DVDD12 1.2 V), slow_cold (ss, 0 C, 3.135 V,
 1.08 V, resistors, capacitors and npn at wcs) and fast_hot (ff, 85 C, 3.63 V,
-1.32 V, bcs). `make layout`, `make lvs`, `make pex`, `make ramps` and
-`make datasheet` are not built yet and stop with a message.
+1.32 V, bcs). The crossed corners of the design benches are fast_hot_low (ff,
+85 C, 3.135 V, 1.08 V, bcs), slow_bcs (ss, 0 C, 3.135 V, 1.08 V, bcs) and
+fast_wcs (ff, 85 C, 3.63 V, 1.32 V, wcs). `make ramps` and `make datasheet` are
+not built yet and stop with a message.
 
-The Python packages used are numpy, scipy, matplotlib and pytest, installed by
-`.ci/run`.
+The Python packages are numpy, scipy, matplotlib and pytest, pinned in
+requirements.txt and installed by `make setup` into the project's own .venv.
 
 ## Further reading
 
