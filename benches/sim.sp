@@ -32,7 +32,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 
 * The events take a 50 ns step: longer steps reach a regenerative flip so far
 * off that a model returns NaN, and ngspice never recovers from that. The slow
-* ramps take 0.1 us, because their flips come one at a time.
+* ramps take 0.1 us, which ran to the end at every corner.
 .control
 set num_threads=1
 set wr_singlescale

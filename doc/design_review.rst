@@ -161,3 +161,99 @@ anything was simulated.
        holds AVDD33 at 1.5 V with DVDD12 good and then drooping.
      - sim bench, the project's own row bod12_at_low_avdd33, met at every
        corner. On a 100 us ramp at slow_cold the clamp releases at 1.54 V.
+
+The first cut was then run whole and read node by node where it stopped, and
+the plan for the work after it was read once more. These are the cases found,
+with the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - ngspice stopped at regenerative flips (deglitch triggers, the start-up
+       hold's inverter) reached with 0.04 to 0.15 us steps. A model evaluated
+       at the far Newton iterate returned NaN and the run never recovered:
+       15 of 36 trim samples, thresh and wake at slow_cold gave no value.
+     - serious
+     - The deglitch reads its integrator with a plain inverter instead of a
+       Schmitt trigger, so no regenerative flip is left in that path, and the
+       whole-macro transients take a 50 ns maximum step (0.1 us on the slow
+       ramps of the sim bench). The benches were shortened to pay for it.
+     - a whole ``signoff run`` with no stop or time-out at any corner or
+       sample.
+   * - 18
+     - The whole run took 6.1 CPU-hours, and the sim bench at slow_cold ran
+       past its 30 minutes, so the run ended SIGNOFF FAIL.
+     - serious
+     - Thresholds where the hysteresis does not act come from a fall and a
+       rise at 5 or 10 mV/us with TM high, several measurements share one
+       power-up, and the sim sequence is two short power-ups. A DC sweep is
+       no way out, because d_cosim's outputs stay 0 in DC.
+     - the CPU and wall time of the whole run, which the README gives. The
+       3 CPU-hour budget is not met yet; the README says by how much.
+   * - 19
+     - With AVDD33 at 0 V and DVDD12 ramping, RSTn followed DVDD12 (0.29 to
+       0.58 V) and both BOD flags read good. level_down's thick-oxide PMOS
+       could not lift its inner node before the thin-oxide inverter after it
+       already worked. The function check judged only above DVDD12 = 0.95 V
+       on a 0.1 us grid.
+     - serious
+     - level_down's inner node rests at DVDD12 through a thin-oxide keeper
+       and a coupling capacitor, so OUT is low unless IN pulls it down. The kit
+       output gates gave way to reset_driver and flag_driver, skewed toward
+       their asserted level, because below their thresholds the kit gates rest
+       near half of DVDD12. The function check judges every simulated point
+       relative to DVDD12.
+     - lowrail bench (DVDD12 ramps of 1 us, 100 us and 1 ms, AVDD33 at 0 V
+       and at the corner level), rows reset_at_low_dvdd12 and
+       flags_at_low_dvdd12; sim bench, rows function_typical and function.
+   * - 20
+     - With DVDD12 absent and AVDD33 up, the level_up outputs sat at 0.56 to
+       0.97 V: the macro drew 6.6 uA from AVDD33 and the comparators saw TM
+       high.
+     - serious
+     - The PD shifter (level_up_pd) has a weak pull-up that rests it in
+       power-down without DVDD12, and the other six shifters are reset from
+       pd33, so TM and the code read low.
+     - iq bench, rows no_dvdd12_current (tt) and no_dvdd12_current_corners
+       (printed at every corner), DVDD12 falling while the macro runs.
+   * - 21
+     - A hysteresis taken from a tap ratio would be arithmetic, and a tap
+       select that never switches would still report 60 mV.
+     - serious
+     - The hysteresis and the DVDD12 rising threshold always come from a real
+       crossing with TM low, the lag taken from a TM-high pair.
+     - thresh and trim benches.
+   * - 22
+     - A bench-only copy of the bandgap netlist, with a source on one input,
+       forced the amplifier offset. Such a copy goes stale.
+     - minor
+     - The offset is forced by moving Mp2's threshold with ``alter`` on the
+       netlist itself, in the whole macro and in the bandgap start-up design
+       bench.
+     - offset_start bench, rows offset_start_release and offset_start_vbg,
+       at every corner.
+   * - 23
+     - New measurement code (short-ramp thresholds, low-rail RSTn, the
+       current without DVDD12) had no tests.
+     - minor
+     - Each has a known answer, both orders where it picks a worst, and a
+       missing or garbled input that must fail.
+     - pytest in ``make test``.
+
+Three further cases of the same reading belong to parts that are not built
+yet: the Verilog-A model's own threshold rows (a model fault cannot be caught
+by model agreement alone), sar_bench's late threshold model, and ``make trim``
+on the extracted netlists of the drawn cells. They stay on the pending list.
+
+Running the design benches at the crossed corners (doc/crossed_corners.md)
+found one more case: at slow transistors with low-resistance passives
+(slow_bcs) power_on_clamp lets go at 1.56 V on a 1 ms ramp, above the 1.5 V
+from which the outputs must be right. It is not mended yet and is on the
+pending list.
