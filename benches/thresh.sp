@@ -7,8 +7,9 @@ reed-sentry thresholds and hysteresis at TRIM = 10000: slow ramps of both rails
 * TM low: AVDD33 falls from 22 us and rises from 42 us, DVDD12 falls from 69 us
 * and rises from 82 us, all at 10 mV/us. TM high from 97 us: the same ramps,
 * from 104, 116, 131 and 144 us, where no hysteresis acts, give the ramp lag.
-* Each rail is held above its rising threshold for 5 us before it falls.
-vavdd avdd 0 pwl(0 0 10u 3.04 22u 3.04 42u 2.84 62u 3.04 100u 3.04 101u 2.96 104u 2.96 116u 2.84 130u 2.98
+* The macro powers up at the corner's AVDD33, and each rail is held above its
+* rising threshold for 5 us or more before it falls.
+vavdd avdd 0 pwl(0 0 10u {vdd} 12u 3.04 22u 3.04 42u 2.84 62u 3.04 100u 3.04 101u 2.96 104u 2.96 116u 2.84 130u 2.98
 + 158u 2.98)
 vdvdd dvdd 0 pwl(0 0 1u {dvdd} 63u {dvdd} 64u 1.11 69u 1.11 82u 0.98 95u 1.11 131u 1.11 144u 0.98 157u 1.11
 + 158u {dvdd})

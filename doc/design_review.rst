@@ -195,8 +195,9 @@ with the run that covers each.
        rise at 5 or 10 mV/us with TM high, several measurements share one
        power-up, and the sim sequence is two short power-ups. A DC sweep is
        no way out, because d_cosim's outputs stay 0 in DC.
-     - the CPU and wall time of the whole run, which the README gives. The
-       3 CPU-hour budget is not met yet; the README says by how much.
+     - the CPU and wall time of the whole run, which the README gives. A
+       whole ``.ci/run`` took 70 minutes on 8 cores and 8.7 CPU-hours, so the
+       3 CPU-hour budget is not met; the 36 trim sessions alone took 6.1.
    * - 19
      - With AVDD33 at 0 V and DVDD12 ramping, RSTn followed DVDD12 (0.29 to
        0.58 V) and both BOD flags read good. level_down's thick-oxide PMOS
@@ -237,7 +238,7 @@ with the run that covers each.
      - The offset is forced by moving Mp2's threshold with ``alter`` on the
        netlist itself, in the whole macro and in the bandgap start-up design
        bench.
-     - offset_start bench, rows offset_start_release and offset_start_vbg,
+     - offset_start bench, rows offset_start_settle and offset_start_vbg,
        at every corner.
    * - 23
      - New measurement code (short-ramp thresholds, low-rail RSTn, the

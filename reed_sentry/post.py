@@ -67,18 +67,19 @@ def lowrail(folder):
 
 
 def offset_start(folder):
-    """Cold start with the bandgap amplifier's offset forced each way: release
-    after AVDD33 reaches its level, and VBG at the end."""
-    release, vbg = [], []
+    """Cold start with the bandgap amplifier's offset forced each way: VBG settled
+    after AVDD33 reaches its level, and VBG at the end. RSTn is not judged: the
+    offset moves both untrimmed thresholds by up to 10%, out of the corner's rails."""
+    settle, vbg = [], []
     for name in ("offset_plus.txt", "offset_minus.txt"):
         waves = read_wrdata(folder / name)
-        time, rstn = waves["time"], pick(waves, "rstn")
-        release.append(measure.delay(time, rstn, 0.5 * corner_dvdd(), "rise", 12e-6))
-        vbg.append(float(pick(waves, "xf.xdut.vbg")[-1]))
+        time, bandgap = waves["time"], pick(waves, "xf.xdut.vbg")
+        settle.append(measure.settle_time(time, bandgap, 12e-6, 0.005))
+        vbg.append(float(bandgap[-1]))
     print(f"vbg_plus = {vbg[0]:.5f}")
     print(f"vbg_minus = {vbg[1]:.5f}")
     print(f"vbg_lowest_v = {min(vbg):.5f}")
-    print(f"release_us = {max(release) * 1e6:.3f}")
+    print(f"vbg_settle_us = {max(settle) * 1e6:.3f}")
 
 
 def ramp(folder):

@@ -138,12 +138,11 @@ def test_iq_with_reset_held_fails(tmp_path, monkeypatch):
         post.main(["iq"])
 
 
-def start_waves(release_s, vbg_end):
+def start_waves(settle_s, vbg_end):
     time = np.linspace(0, 50e-6, 5001)
     return {"time": time, "v(xf.avdd33)": np.interp(time, [0, 2e-6, 12e-6], [0, 0, 3.3]),
-            "v(xf.dvdd12)": np.full(time.size, DVDD),
-            "v(rstn)": np.where(time > 12e-6 + release_s, DVDD, 0.0),
-            "v(xf.xdut.vbg)": np.interp(time, [0, 12e-6, 20e-6], [0, 0.5, vbg_end])}
+            "v(xf.dvdd12)": np.full(time.size, DVDD), "v(rstn)": np.zeros(time.size),
+            "v(xf.xdut.vbg)": np.interp(time, [0, 12e-6, 12e-6 + settle_s], [0, 0, vbg_end])}
 
 
 @pytest.mark.parametrize("plus, minus", [((6e-6, 1.14), (8e-6, 0.94)), ((8e-6, 0.94), (6e-6, 1.14))])
@@ -151,19 +150,15 @@ def test_offset_start_keeps_the_worse_start(tmp_path, monkeypatch, capsys, plus,
     write(tmp_path / "offset_plus.txt", start_waves(*plus))
     write(tmp_path / "offset_minus.txt", start_waves(*minus))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     post.main(["offset_start"])
     result = figures(capsys.readouterr().out)
-    assert result["release_us"] == pytest.approx(8.0, abs=0.02)
+    assert result["vbg_settle_us"] == pytest.approx(8.0, rel=0.01)
     assert result["vbg_lowest_v"] == pytest.approx(0.94, abs=1e-4)
 
 
-def test_offset_start_that_never_releases_fails(tmp_path, monkeypatch):
-    waves = start_waves(6e-6, 1.1)
-    waves["v(rstn)"] = np.zeros_like(waves["time"])
-    write(tmp_path / "offset_plus.txt", waves)
+def test_offset_start_with_a_bandgap_that_never_starts_fails(tmp_path, monkeypatch):
+    write(tmp_path / "offset_plus.txt", start_waves(6e-6, 0.0))
     write(tmp_path / "offset_minus.txt", start_waves(6e-6, 1.1))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     with pytest.raises(ValueError):
         post.main(["offset_start"])

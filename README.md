@@ -64,40 +64,77 @@ benches still simulate their schematics (see signoff/pending).
 
 ## Results
 
-All figures below come from the schematic netlists (leaf cells with estimated
-wire loads), simulated in ngspice by `signoff sim signoff/reed_sentry.toml BENCH
---corner tt` on this revision, one bench at a time. Nothing is drawn or
-extracted yet, and no figure comes from a model. The trim rows come from the
-whole `signoff run` with 12 mismatch samples a corner. `signoff run` writes the
-full table for every corner to build/signoff/reed_sentry/spec/table.md.
+The figures below come from one whole `.ci/run` on a clean clone (the
+`signoff run` of signoff/reed_sentry.toml and signoff/core.toml in it), on
+12 mismatch samples a corner where a row has samples. The macro figures are
+simulated on the schematic netlists (leaf cells with estimated wire loads);
+the drawn core is checked alone on its extracted netlists. No figure comes
+from a model. Where the table says "after the fix", the bench was changed
+after that run and rerun at every corner with `signoff sim` (see below).
+`signoff run` writes the full table to build/signoff/NAME/spec/table.md.
 
-| Figure | Limit | tt (schematic) | Bench |
-|---|---|---|---|
-| Wrong output states, whole macro | 0 | 0 of 73049 judged samples (0 at slow_cold and fast_hot too) | sim |
-| BOD12 errors with AVDD33 from 1.5 to 2.0 V | 0 | 0 at every corner | sim |
-| AVDD33 falling threshold after trim, 0 / 27 / 85 C | 2.857 to 2.943 V | 2.884 to 2.909 V over the samples that ran, every corner | trim |
-| DVDD12 falling threshold after trim | 1.020 to 1.080 V | 1.037 to 1.050 V, every corner | trim |
-| DVDD12 rising threshold after trim | at most 1.080 V | 1.047 to 1.060 V, every corner | trim |
-| AVDD33 threshold before trim (stretch) | 2.813 to 2.987 V | 2.805 to 3.043 V | trim |
-| AVDD33 hysteresis | 40 to 80 mV | 60.6 mV | thresh |
-| Largest trim step at 2.90 V | at most 10 mV | 9.88 mV (12 samples) | trimcode |
-| Trim range down / up | at least 5 % | 5.17 % / 5.17 % (12 samples) | trimcode |
-| Highest RSTn below the falling threshold, 100 us ramp | at most 0.1 V | 21 uV | ramp |
-| Wake-up, PD falling to RSTn released | at most 20 us | 7.6 us | wake |
-| Highest RSTn after a wake with AVDD33 low | at most 0.1 V | 19 uV | wake |
-| Bias and bandgap settled after PD falls | at most 20 us | 1.9 us and 6.0 us | wake |
-| Detection delay, AVDD33 / DVDD12 at 100 mV/us | at most 5 us | 3.5 us / 2.5 us (worst 4.5 / 3.1 us at slow_cold) | detect |
-| Bandgap loop phase margin | at least 45 deg | 106 deg (101 to 111 deg over corners) | loop |
-| Quiescent current, both rails | at most 20 uA | 10.0 uA | iq |
-| Power-down current | at most 100 nA | 3.4 nA | iq |
-| Power-down current at fast_hot (stretch) | at most 30 nA | 665 nA at fast_hot, missed | iq |
+| Figure | Limit | Worst over corners and samples (schematic) | Where | Bench |
+|---|---|---|---|---|
+| Wrong output states, whole macro, every point from DVDD12 = 0 V | 0 | 0 at every corner | | sim |
+| BOD12 errors with AVDD33 from 1.5 to 2.0 V | 0 | 0 at every corner | | sim |
+| AVDD33 falling threshold after trim, 27 C | 2.857 to 2.943 V | 2.863 to 2.899 V | fast_hot sample 2 | trim |
+| the same at 0 C | 2.857 to 2.943 V | 2.864 to 2.902 V | fast_hot sample 2 | trim |
+| the same at 85 C | 2.857 to 2.943 V | 2.861 to 2.904 V | fast_hot sample 2 | trim |
+| DVDD12 falling threshold after trim | 1.020 to 1.080 V | 1.031 to 1.052 V | fast_hot sample 2 | trim |
+| DVDD12 rising threshold after trim | at most 1.080 V | 1.040 to 1.062 V | fast_hot sample 10 | trim |
+| AVDD33 threshold before trim (stretch) | 2.813 to 2.987 V | 2.724 to 2.974 V, 7 of 36 outside, missed | fast_hot sample 2 | trim |
+| AVDD33 hysteresis | 40 to 80 mV | 60.5 to 60.8 mV (after the fix) | slow_cold | thresh |
+| Largest trim step at 2.90 V | at most 10 mV | 9.90 mV over 35 samples, fast_hot sample 11 stopped | | trimcode |
+| Trim range down / up | at least 5 % | 5.16 / 5.16 % over the same 35 | | trimcode |
+| Highest RSTn below the falling threshold, 100 us ramp | at most 0.1 V | 1.9 uV | fast_hot | ramp |
+| Highest RSTn while a rail is low, DVDD12 ramps of 1 us to 1 ms | at most 0.1 V | 0.092 V | slow_cold, 1 us ramp | lowrail |
+| Output points wrong relative to DVDD12 on those ramps | 0 | 0 | | lowrail |
+| Wake-up, PD falling to RSTn released | at most 20 us | 9.6 us | slow_cold | wake |
+| Highest RSTn after a wake with AVDD33 low | at most 0.1 V | 3.9 uV | fast_hot | wake |
+| Bias / bandgap settled after PD falls | at most 20 us | 2.6 / 8.3 us | slow_cold | wake |
+| Detection delay, AVDD33 / DVDD12 at 100 mV/us | at most 5 us | 3.9 / 2.6 us | slow_cold | detect |
+| Bandgap loop phase margin | at least 45 deg | 101 deg | fast_hot | loop |
+| Quiescent current, both rails | at most 20 uA | 10.2 uA | tt | iq |
+| Power-down current | at most 100 nA | 3.5 nA | tt | iq |
+| AVDD33 current with DVDD12 at 0 V | at most 100 nA | 0.10 nA (tt), 2.2 nA (fast_hot) | | iq |
+| Power-down current at fast_hot (stretch) | at most 30 nA | 658 nA, missed | fast_hot | iq |
+| Cold start with the bandgap offset forced +-10 mV: VBG settled | at most 20 us | 7.4 us (after the fix) | slow_cold | offset_start |
+| the same: VBG at the end, lower of the two | at least 0.8 V | 0.940 V (after the fix) | fast_hot | offset_start |
 
-The trim figures are those of the samples whose transient ran to the end;
-ngspice stops with "Timestep too small" in several samples at every corner, so
-those rows stay open (signoff/pending). The untrimmed spread is wider than the
-stretch row because the bandgap amplifier's offset reaches VBG with a gain of
-about 10. `doc/plots/sim_tt.png` shows the sim bench at tt, drawn from its
-waveform by `python3 -m reed_sentry.plots sim`.
+Three benches of that run gave no value at one corner. thresh never used the
+corner's AVDD33, which signoff refuses; it now powers up at {vdd} and was rerun
+at every corner with `signoff sim`. offset_start judged the release of RSTn,
+but a +10 mV offset moves both untrimmed thresholds by about 10%, so at
+slow_cold the DVDD12 threshold lay above 1.08 V and RSTn rightly stayed low;
+it now judges the start-up itself (VBG settled and up) and was rerun at every
+corner. trimcode's power-up stopped at fast_hot sample 11, as in the first
+cut; feeding its control levels from the supply ramp made three tt samples
+stop instead, so that change was taken back and the three trim rows stay on
+the pending list.
+
+The drawn core, alone and extracted (signoff/core.toml, same run):
+
+| Row | Limit | Worst over corners and 12 samples (extracted) |
+|---|---|---|
+| Largest step of the drawn trim ladder | at most 10 mV | 9.91 mV (fast_hot sample 3) |
+| VBG change of the drawn bandgap from 0 to 85 C | at most 12 mV | 6.3 mV (fast_hot sample 12) |
+| Input offset of the drawn comparator | -5 to 5 mV | -2.2 mV (fast_hot sample 9) |
+
+The trimmed thresholds hold, but fast_hot sample 2 sits 6 mV inside the
+limit: its bandgap amplifier offset lowers VBG by 6%, more than the trim's
+5.2% can take back, so TCODE ends at 11111. The bandgap amplifier's offset
+reaches VBG with a gain near 11, which also widens the untrimmed spread; that
+is the first thing the next round of design work takes on.
+
+The whole `.ci/run` took 70 minutes on this 8-core machine and 8.7 CPU-hours
+(user time of every process, 8 runs at once). The budget is 3 CPU-hours, so it
+is not met. The 36 trim sessions take 6.1 of those hours, at up to 12.6
+minutes each: every whole-macro transient needs a 50 ns step (see
+doc/failures, regenerative loops), which costs about 20 to 30 ms of CPU a time
+point on a loaded machine. The longest single run was 13 minutes (sim at
+slow_cold), under the 15-minute limit and a third of its 45 minutes.
+`doc/plots/sim_tt.png` shows the sim bench at tt, drawn from its waveforms by
+`python3 -m reed_sentry.plots sim`.
 
 ## Commands
 
