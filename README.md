@@ -120,7 +120,7 @@ The drawn core, alone and extracted (signoff/core.toml, same run):
 | VBG change of the drawn bandgap from 0 to 85 C | at most 12 mV | 6.3 mV (fast_hot sample 12) |
 | Input offset of the drawn comparator | -5 to 5 mV | -2.2 mV (fast_hot sample 9) |
 
-The trimmed thresholds hold, but fast_hot sample 2 sits 6 mV inside the
+The trimmed thresholds hold, but fast_hot sample 2 sits 4 to 6 mV inside the
 limit: its bandgap amplifier offset lowers VBG by 6%, more than the trim's
 5.2% can take back, so TCODE ends at 11111. The bandgap amplifier's offset
 reaches VBG with a gain near 11, which also widens the untrimmed spread; that
