@@ -121,10 +121,12 @@ The drawn core, alone and extracted (signoff/core.toml, same run):
 | Input offset of the drawn comparator | -5 to 5 mV | -2.2 mV (fast_hot sample 9) |
 
 The trimmed thresholds hold, but fast_hot sample 2 sits 4 to 6 mV inside the
-limit: its bandgap amplifier offset lowers VBG by 6%, more than the trim's
-5.2% can take back, so TCODE ends at 11111. The bandgap amplifier's offset
-reaches VBG with a gain near 11, which also widens the untrimmed spread; that
-is the first thing the next round of design work takes on.
+limit: its VBG sits about 6% low (0.985 V at tt for the same seed, read in
+the trim session), more than the trim's 5.2% can take back, so TCODE ends at
+11111. A forced amplifier offset reaches VBG with a gain near 11 (offset_start:
++-10 mV moves VBG by +0.10 and -0.10 V), so the amplifier's mismatch is the
+likely cause; it also widens the untrimmed spread, and cutting it is the first
+thing the next round of design work takes on.
 
 The whole `.ci/run` took 70 minutes on this 8-core machine and 8.7 CPU-hours
 (user time of every process, 8 runs at once). The budget is 3 CPU-hours, so it
