@@ -19,6 +19,27 @@ def trip_level(time, rail, decision, edge, start=0.0, supply=None):
     return float(np.interp(at, time, rail)), at
 
 
+def trips_both_ways(time, rail, decision, fall_start, rise_start, supply=None):
+    """Rail levels where a decision falls after fall_start and rises after rise_start.
+
+    The fall must come before rise_start, so that each trip lies on its own ramp.
+    supply is that of the decision, as for trip_level.
+    """
+    supply = rail if supply is None else supply
+    _, fall_at = trip_level(time, supply, decision, "fall", start=fall_start)
+    _, rise_at = trip_level(time, supply, decision, "rise", start=rise_start)
+    if not fall_start <= fall_at < rise_start <= rise_at:
+        raise ValueError(f"trips at {fall_at:.4g} s and {rise_at:.4g} s lie outside their ramps")
+    return float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
+
+
+def threshold_without_lag(time, rail, decision, fall_start, rise_start, supply=None):
+    """Threshold where no hysteresis acts: the mean of a fall and a rise at the same rate."""
+    fall, rise = trips_both_ways(time, rail, decision, fall_start, rise_start, supply)
+    _, lag = hysteresis_without_lag(0.0, 0.0, fall, rise)
+    return fall + lag
+
+
 def settle_time(time, signal, start, tolerance, final=None):
     """Time from start until signal stays within tolerance (relative) of its final value.
 

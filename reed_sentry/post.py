@@ -85,11 +85,7 @@ def offset_start(folder):
 def ramp(folder):
     waves = read_wrdata(folder / "ramp.txt")
     time, avdd = waves["time"], pick(waves, "xf.avdd33")
-    cmp33 = pick(waves, "xf.xdut.cmp33")
-    fall, _ = measure.trip_level(time, avdd, cmp33, "fall", start=114e-6)
-    rise, _ = measure.trip_level(time, avdd, cmp33, "rise", start=126e-6)
-    _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
-    threshold = fall + lag
+    threshold = measure.threshold_without_lag(time, avdd, pick(waves, "xf.xdut.cmp33"), 114e-6, 126e-6)
     # every point of the ramp, while DVDD12 is at its level, 1.08 V or above
     powered = pick(waves, "xf.dvdd12") > 0.99 * corner_dvdd()
     below = (time < 110e-6) & (avdd < threshold) & powered
@@ -127,16 +123,9 @@ def detect(folder):
     time, rstn = waves["time"], pick(waves, "rstn")
     avdd, dvdd = pick(waves, "xf.avdd33"), pick(waves, "xf.dvdd12")
 
-    def threshold(rail, decision, fall_start, rise_start):
-        _, fall_at = measure.trip_level(time, avdd, decision, "fall", start=fall_start)
-        _, rise_at = measure.trip_level(time, avdd, decision, "rise", start=rise_start)
-        fall, rise = float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
-        _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
-        return fall + lag
-
     # TM-high pairs and the fast falls (detect.sp)
-    vth33 = threshold(avdd, pick(waves, "xf.xdut.cmp33"), 22e-6, 34e-6)
-    vth12 = threshold(dvdd, pick(waves, "xf.xdut.cmp12"), 50e-6, 63e-6)
+    vth33 = measure.threshold_without_lag(time, avdd, pick(waves, "xf.xdut.cmp33"), 22e-6, 34e-6)
+    vth12 = measure.threshold_without_lag(time, dvdd, pick(waves, "xf.xdut.cmp12"), 50e-6, 63e-6, avdd)
     for at in (85.9e-6, 119.9e-6):
         if value_at(time, rstn, at) < 0.5 * value_at(time, dvdd, at):
             raise SystemExit(f"RSTn is not released at {at * 1e6:.1f} us, before a fast fall")
@@ -157,11 +146,7 @@ def thresh(folder):
     cmp33, cmp12 = pick(waves, "xf.xdut.cmp33"), pick(waves, "xf.xdut.cmp12")
 
     def trips(rail, decision, fall_start, rise_start):
-        _, fall_at = measure.trip_level(time, avdd, decision, "fall", start=fall_start)
-        _, rise_at = measure.trip_level(time, avdd, decision, "rise", start=rise_start)
-        if not fall_start <= fall_at < rise_start <= rise_at:
-            raise SystemExit(f"trips at {fall_at:.4g} s and {rise_at:.4g} s lie outside their ramps")
-        return float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
+        return measure.trips_both_ways(time, rail, decision, fall_start, rise_start, avdd)
 
     # TM low, then TM high on the same ramps (thresh.sp)
     fall33, rise33 = trips(avdd, cmp33, 22e-6, 42e-6)

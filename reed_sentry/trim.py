@@ -285,32 +285,20 @@ def code_from(waves, names, at, level):
                for index, name in enumerate(names))
 
 
-def both_ways(time, rail, decision, fall_start, rise_start, supply):
-    """Trips of a decision on a rail falling after fall_start and rising after rise_start."""
-    _, fall_at = measure.trip_level(time, supply, decision, "fall", start=fall_start)
-    _, rise_at = measure.trip_level(time, supply, decision, "rise", start=rise_start)
-    if not fall_start <= fall_at < rise_start <= rise_at:
-        raise ValueError(f"trips at {fall_at:.4g} s and {rise_at:.4g} s lie outside their ramps")
-    return float(np.interp(fall_at, time, rail)), float(np.interp(rise_at, time, rail))
-
-
 def avdd_threshold(waves, windows, key):
     """Falling threshold with the falling tap held: the mean of a fall and a rise."""
-    time, avdd = waves["time"], waves["v(xf.avdd33)"]
-    fall, rise = both_ways(time, avdd, waves["v(xf.xdut.cmp33)"],
-                           windows[f"{key}_fall"], windows[f"{key}_rise"], avdd)
-    _, lag = measure.hysteresis_without_lag(0.0, 0.0, fall, rise)
-    return fall + lag
+    return measure.threshold_without_lag(waves["time"], waves["v(xf.avdd33)"], waves["v(xf.xdut.cmp33)"],
+                                         windows[f"{key}_fall"], windows[f"{key}_rise"])
 
 
 def dvdd_thresholds(waves, windows):
     """DVDD12 falling and rising thresholds, the ramp lag taken from a TM-high pair."""
     time, avdd, rail = waves["time"], waves["v(xf.avdd33)"], waves["v(xf.dvdd12)"]
     decision = waves["v(xf.xdut.cmp12)"]
-    fall_tm, rise_tm = both_ways(time, rail, decision, windows["dvdd_tm_high_fall"],
-                                 windows["dvdd_tm_high_rise"], avdd)
-    fall, rise = both_ways(time, rail, decision, windows["dvdd_tm_low_fall"],
-                           windows["dvdd_tm_low_rise"], avdd)
+    fall_tm, rise_tm = measure.trips_both_ways(time, rail, decision, windows["dvdd_tm_high_fall"],
+                                               windows["dvdd_tm_high_rise"], avdd)
+    fall, rise = measure.trips_both_ways(time, rail, decision, windows["dvdd_tm_low_fall"],
+                                         windows["dvdd_tm_low_rise"], avdd)
     _, lag = measure.hysteresis_without_lag(fall, rise, fall_tm, rise_tm)
     return fall + lag, rise - lag
 

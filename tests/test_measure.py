@@ -97,3 +97,25 @@ def test_hysteresis_from_ramps_with_a_lagging_comparator():
     assert lag == pytest.approx(0.004, abs=2e-4)
     assert hyst == pytest.approx(0.060, abs=5e-4)
     assert fall + lag == pytest.approx(2.90, abs=5e-4)
+
+
+def test_threshold_without_lag_from_a_fall_and_a_rise():
+    time = np.linspace(0, 40e-6, 4001)
+    rail = np.interp(time, [0, 10e-6, 20e-6, 30e-6, 40e-6], [3.0, 3.0, 2.8, 3.0, 3.0])
+    lagged = np.interp(time - 2e-6, time, rail)
+    decision = np.where(lagged > 2.9, rail, 0.0)
+    fall, rise = measure.trips_both_ways(time, rail, decision, 10e-6, 20e-6)
+    assert fall == pytest.approx(2.86, abs=1e-3)
+    assert rise == pytest.approx(2.94, abs=1e-3)
+    assert measure.threshold_without_lag(time, rail, decision, 10e-6, 20e-6) == pytest.approx(2.9, abs=1e-3)
+
+
+def test_trips_outside_their_ramps_fail():
+    time = np.linspace(0, 40e-6, 4001)
+    rail = np.interp(time, [0, 10e-6, 20e-6, 30e-6, 40e-6], [3.0, 3.0, 2.8, 3.0, 3.0])
+    lagged = np.interp(time - 12e-6, time, rail)
+    decision = np.where(lagged > 2.9, rail, 0.0)
+    with pytest.raises(ValueError):
+        measure.trips_both_ways(time, rail, decision, 10e-6, 20e-6)
+    with pytest.raises(ValueError):
+        measure.trips_both_ways(time, rail, rail, 10e-6, 20e-6)
