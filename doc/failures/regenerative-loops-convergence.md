@@ -49,3 +49,6 @@ come from a fall and a rise at 5 or 10 mV/us with TM high, where the
 hysteresis does not act, and the mean of the two trips cancels the
 comparator's lag. Several measurements share one power-up where the
 temperature allows, and the sim sequence is split into two power-ups.
+
+Every run named in this note is a whole-macro run on the schematic netlists,
+in a whole `signoff run` or in `signoff sim` of one bench.
