@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 120 -400 0 0 {name=l4 sig_type=std_logic lab=AVDD33}
 T {power-down switch, opens every branch} 140 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 -400 0 0 {name=M2
 w=0.5u
-l=2u
+l=4u
 ng=1
 m=5
 model=sg13_hv_pmos
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 380 -430 0 0 {name=l5 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l6 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 380 -370 0 0 {name=l7 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l8 sig_type=std_logic lab=AVDD33}
-T {0.5u/8u x5: diode, Vsg about 0.75 V at 25 nA sets half the release level} 400 -360 0 0 0.2 0.2 {}
+T {0.5u/4u x5: diode, Vsg about 0.63 V at tt is half the release level. Longer than 2u to take it nearer strong inversion, where the spread over temperature is smaller} 400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 620 -400 0 0 {name=R1
 w=0.5e-6
 l=6.8e-3
@@ -45,7 +45,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l10 sig_type=std_logic lab=VSS}
 T {20 MOhm: 125 nA at 3.3 V, keeps the clamp under 0.2 uA} 660 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 -400 0 0 {name=M3
 w=0.5u
-l=2u
+l=4u
 ng=1
 m=4
 model=sg13_hv_pmos
@@ -54,10 +54,10 @@ C {devices/lab_pin.sym} 900 -430 0 0 {name=l11 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 860 -400 0 0 {name=l12 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 900 -370 0 0 {name=l13 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l14 sig_type=std_logic lab=AVDD33}
-T {mirror of M2 at 4:5, load of the sense device: sets the release about 50 mV above the bandgap's lowest supply} 920 -360 0 0 0.2 0.2 {}
+T {mirror of M2 at 4:5, same unit, load of the sense device} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 -400 0 0 {name=M4
-w=0.3u
-l=10u
+w=1u
+l=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 1160 -430 0 0 {name=l15 sig_type=std_logic lab=low}
 C {devices/lab_pin.sym} 1120 -400 0 0 {name=l16 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1160 -370 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -400 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {0.3u/10u: weak sense, Vgs about 0.6 V at 5 nA is the other half of the level} 1180 -360 0 0 0.2 0.2 {}
+T {1u/4u: sense, Vgs about 0.58 V at tt is the other half. Wider than 0.3u/10u to bring the release at slow_bcs under 1.45 V on a 100 us ramp, and short to keep the gate load on sense small for fast falls} 1180 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -400 0 0 {name=M5
 w=0.5u
-l=2u
+l=4u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1420 -430 0 0 {name=l19 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l20 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l21 sig_type=std_logic lab=hys}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l22 sig_type=std_logic lab=AVDD33}
-T {second 1:5 mirror, added while POR is high: hysteresis} 1440 -360 0 0 0.2 0.2 {}
+T {second 1:5 mirror, same unit, added while POR is high: hysteresis} 1440 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -200 0 0 {name=M6
 w=0.3u
 l=0.5u
