@@ -34,24 +34,24 @@ C {devices/lab_pin.sym} 340 -400 0 0 {name=l6 sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 380 -370 0 0 {name=l7 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l8 sig_type=std_logic lab=DVDD12}
 T {as MP1} 400 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN1
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 -200 0 0 {name=MN1
 w=0.3u
-l=0.5u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -230 0 0 {name=l9 sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 80 -200 0 0 {name=l10 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l11 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {weak series pull-down, W/L 0.6: a few uA still drive the flag in ns} 140 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -200 0 0 {name=MN2
+T {weak series pull-down, thick oxide: 3.5 uA at 1.08 V, ss 0 C, still drives the flag in ns. In power-down both are off, and a 0.3u/0.5u lv pair leaked 1.8 nA at fast_hot where this one leaks pA} 140 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -200 0 0 {name=MN2
 w=0.3u
-l=0.5u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -230 0 0 {name=l13 sig_type=std_logic lab=mid}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l14 sig_type=std_logic lab=B}

@@ -13,30 +13,30 @@ C {devices/ipin.sym} -200 -250 0 0 {name=p6 lab=IN}
 C {devices/opin.sym} -200 -220 0 0 {name=p7 lab=OUT}
 C {devices/opin.sym} -200 -190 0 0 {name=p8 lab=OUTB}
 T {PD33 high (power-down, or DVDD12 absent) forces OUT low and OUTB high whatever IN is, with no static current} -200 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1
-w=0.5u
-l=0.13u
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -400 0 0 {name=M1
+w=0.6u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_hv_pmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 120 -430 0 0 {name=l1 sig_type=std_logic lab=DVDD12}
 C {devices/lab_pin.sym} 80 -400 0 0 {name=l2 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 120 -370 0 0 {name=l3 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 120 -400 0 0 {name=l4 sig_type=std_logic lab=DVDD12}
-T {input inverter on DVDD12 for the complement} 140 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 -400 0 0 {name=M2
+T {input inverter on DVDD12 for the complement, thick oxide because it stays powered in power-down. A 0.5u/0.13u lv PMOS leaked 2.5 nA off at fast_hot, this one 10 pA} 140 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -400 0 0 {name=M2
 w=0.3u
-l=0.13u
+l=0.45u
 ng=1
 m=1
-model=sg13_lv_nmos
+model=sg13_hv_nmos
 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -430 0 0 {name=l5 sig_type=std_logic lab=inb}
 C {devices/lab_pin.sym} 340 -400 0 0 {name=l6 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 380 -370 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum lv NMOS, drives one gate} 400 -360 0 0 0.2 0.2 {}
+T {drives one gate. 0.3u/0.45u thick oxide still gives 7 uA at 1.08 V, ss 0 C, where a minimum lv NMOS leaked 0.5 nA off at fast_hot} 400 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -400 0 0 {name=M3
 w=2u
 l=0.45u
