@@ -83,7 +83,7 @@ sim: all check-corner
 	  build/plots/sim_$(CORNER).png
 
 # production trim of one die: make trim CORNER=tt SEED=7
-trim: all check-corner
+trim: all check-corner pex
 	$(PYTHON) -m reed_sentry.trim --corner $(CORNER) --seed $(SEED)
 
 # every configuration in signoff/, whole
@@ -116,7 +116,7 @@ lvs: layout netlists
 	signoff run signoff/core.toml --only drc,lvs
 
 pex: layout netlists
-	signoff extract signoff/core.toml $(DRAWN)
+	signoff extract signoff/reed_sentry.toml $(DRAWN)
 
 datasheet ramps:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

@@ -1,12 +1,14 @@
 reed-sentry bandgap and trim ladder through all 32 codes
 * The code inputs count in binary, one code every 10 us from 20 us on, at
-* AVDD33 levels as level_up drives them. Both comparators load VREF.
+* AVDD33 levels as level_up drives them. Both comparators load VREF. AVDD33
+* rises in 15 us and PD falls at 16 us: with a 3 us ramp one fast_hot sample
+* stopped in ngspice at 1.5 us.
 
-vsup sup 0 pwl(0 0 3u {vdd})
+vsup sup 0 pwl(0 0 15u {vdd})
 rsup sup avdd33 10
 cdec avdd33 0 10p
-vpd pd33_src 0 pwl(0 {vdd} 5u {vdd} 5.01u 0)
-vpdb pdb33_src 0 pwl(0 0 5u 0 5.01u {vdd})
+vpd pd33_src 0 pwl(0 {vdd} 16u {vdd} 16.01u 0)
+vpdb pdb33_src 0 pwl(0 0 16u 0 16.01u {vdd})
 rpd pd33_src pd33 1k
 rpdb pdb33_src pdb33 1k
 

@@ -235,9 +235,11 @@ with the run that covers each.
      - A bench-only copy of the bandgap netlist, with a source on one input,
        forced the amplifier offset. Such a copy goes stale.
      - minor
-     - The offset is forced by moving Mp2's threshold with ``alter`` on the
-       netlist itself, in the whole macro and in the bandgap start-up design
-       bench.
+     - The offset is forced by moving the threshold of the na input device
+       with ``alter`` on the netlist itself, in the whole macro and in the
+       bandgap start-up design bench. The offset_start bench finds that
+       device's fingers in the netlist it simulates, so the drawn bandgap's
+       extracted fingers get the offset too.
      - offset_start bench, rows offset_start_settle and offset_start_vbg,
        at every corner.
    * - 23
@@ -248,13 +250,41 @@ with the run that covers each.
        missing or garbled input that must fail.
      - pytest in ``make test``.
 
-Three further cases of the same reading belong to parts that are not built
-yet: the Verilog-A model's own threshold rows (a model fault cannot be caught
-by model agreement alone), sar_bench's late threshold model, and ``make trim``
-on the extracted netlists of the drawn cells. They stay on the pending list.
+   * - 24
+     - At slow transistors with low-resistance passives (slow_bcs, a crossed
+       corner) power_on_clamp let go at 1.56 V on a 1 ms ramp and 1.62 V on a
+       100 us ramp, above the 1.5 V from which the outputs must be right, so
+       BOD12 would have stayed asserted up to there.
+     - serious
+     - The clamp's mirror PMOS went from 2 to 4 um long and its sense NMOS
+       from 0.3u/10u to 1u/4u. It now lets go at 1.40 and 1.44 V at slow_bcs
+       and at 0.94 V (1 ms) at fast_wcs.
+     - power_on_clamp design bench at every sign-off and crossed corner
+       (``make -j8 crossed``, outside CI); sim bench, rows function and
+       bod12_at_low_avdd33.
+   * - 25
+     - The power-down current at fast_hot was 658 nA against the 30 nA goal.
+       The d_cosim bridge drove a high code bit at a fixed 1.08 V into a kit
+       buffer on 1.32 V, which drew 0.51 uA, and the bench's output loads
+       were counted as the macro's.
+     - minor
+     - The bridge's high level is the corner's DVDD12 and the loads run from
+       a copy of DVDD12. The level shifters' input inverters and
+       flag_driver's pull-down are thick oxide. What remains is mostly the
+       kit logic around the trim controller (doc/failures).
+     - iq bench, row power_down_fast_hot (a stretch goal, printed);
+       benches/blocks/pd_leakage.sp gives the breakdown by cell.
+   * - 26
+     - One mismatch sample of the trimcode bench stopped in ngspice during a
+       3 us AVDD33 ramp at fast_hot.
+     - minor
+     - AVDD33 rises in 15 us and PD falls after it.
+     - trimcode bench at every corner with 12 samples.
 
-Running the design benches at the crossed corners (doc/crossed_corners.md)
-found one more case: at slow transistors with low-resistance passives
-(slow_bcs) power_on_clamp lets go at 1.56 V on a 1 ms ramp, above the 1.5 V
-from which the outputs must be right. It is not mended yet and is on the
-pending list.
+The Verilog-A model's own threshold rows (a model fault cannot be caught by
+model agreement alone) and sar_bench's late threshold model belong to parts
+that are not built yet and stay on the pending list. ``make trim`` now runs on
+the extracted netlists of the drawn cells, as sign-off does.
+
+The whole run does not meet its CPU budget of 3 CPU-hours. doc/cpu_budget.md
+records where the time goes and what was tried.

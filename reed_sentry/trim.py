@@ -38,9 +38,10 @@ from reed_sentry.waves import read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPERATURES = (27, 0, 85)
+DRAWN = ("bandgap", "trim_ladder", "comparator")
 
 TARGET = 2.90
-MAX_STEP = 50e-9
+MAX_STEP = 200e-9
 
 # ramps through the thresholds, V/s
 RATE_TRIMMED = 5e3
@@ -349,11 +350,17 @@ def hand_setup(corner_name, seed, folder):
     text = header(corner_name, models, mismatch=True)
     text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear maxord=2\n* corner", 1)
     (folder / "header.spice").write_text(text)
+    extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in DRAWN]
+    missing = [str(path) for path in extracted if not path.exists()]
+    if missing:
+        raise SystemExit(f"no extracted netlist {', '.join(missing)}: run make pex")
     cells = [kit / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"]
-    cells += sorted((ROOT / "build" / "netlist").glob("*.spice"))
+    cells += [path for path in sorted((ROOT / "build" / "netlist").glob("*.spice")) if path.stem not in DRAWN]
     if len(cells) < 2:
         raise SystemExit("no leaf netlists in build/netlist: run make netlists")
+    cells += extracted
     (folder / "cells.spice").write_text("".join(f".include {path}\n" for path in cells))
+    print(f"netlists: {', '.join(DRAWN)} extracted (build/extracted), the other cells from their schematics")
     shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     return folder / "header.spice", folder / "cells.spice"
 

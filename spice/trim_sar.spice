@@ -26,7 +26,10 @@ acore [d_bod d_t4 d_t3 d_t2 d_t1 d_t0 d_pd d_tm d_tclk]
 
 aout [d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [tc4_a tc3_a tc2_a tc1_a tc0_a c4_a c3_a c2_a c1_a c0_a] dac_out
-.model dac_out dac_bridge(out_low=0 out_high=1.08 t_rise=2n t_fall=2n)
+
+* The high level is the corner's DVDD12. A fixed 1.08 V left the input stage of
+* a driver half on at 1.32 V, about 0.5 uA in power-down at fast_hot.
+.model dac_out dac_bridge(out_low=0 out_high={dvdd} t_rise=2n t_fall=2n)
 
 * output drivers
 xbc0 CODE0 c0_a DVDD12 VSS sg13g2_buf_1

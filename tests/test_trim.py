@@ -122,3 +122,13 @@ def test_trim_bits_and_tm_never_change_together():
         changes += [round(time, 9) for (time, level), (_, before) in zip(points[1:], points)
                     if level != before and time > 2e-6]
     assert len(changes) == len(set(changes))
+
+
+def test_hand_run_needs_the_extracted_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim, "ROOT", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("")
+    with pytest.raises(SystemExit, match="extracted"):
+        trim.hand_setup("tt", 7, tmp_path)

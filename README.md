@@ -39,7 +39,9 @@ common-centroid array with a ring of dummies, the ladder's tap units stand in
 one row with a dummy at each end, and the input pairs of the bandgap amplifier
 and the comparator are common-centroid. signoff/core.toml checks their DRC and
 LVS and holds one row on each cell alone, on its extracted netlist. The macro
-benches still simulate their schematics (see signoff/pending).
+benches of signoff/reed_sentry.toml and `make trim` simulate the same three
+cells from their extracted netlists (capacitance from Magic, no estimated wire
+loads), and every other cell from its schematic.
 
 | Cell | Size (um) | Area (um2) | Plot |
 |---|---|---|---|
@@ -156,7 +158,7 @@ make test             # pytest, then signoff run on every configuration in signo
 | Command | What it does |
 |---|---|
 | `make sim CORNER=tt` | sim bench at one corner, and a plot in build/plots/ |
-| `make trim CORNER=tt SEED=7` | the production trim of one mismatch sample (schematic netlists): prints TCODE and the trimmed threshold at 0, 27 and 85 C |
+| `make trim CORNER=tt SEED=7` | the production trim of one mismatch sample (extracted drawn cells, the rest from schematics): prints TCODE and the trimmed threshold at 0, 27 and 85 C |
 | `make signoff` | `signoff run` on every configuration in signoff/ |
 | `make test` | the Python tests, then `make signoff` |
 | `make layout`, `make lvs`, `make pex` | the drawn core: GDS from the Magic scripts, DRC and LVS, extracted netlists (all under build/) |

@@ -24,13 +24,20 @@ All 33 runs finished. What they showed:
 | deglitch after hold / fall / rise | 1.0 / 1.24 / 1.03 us | 1.0 / 1.21 / 1.04 us | 1.39 / 1.71 / 1.42 us | detection 5 us in all |
 | divider hysteresis, AVDD33 | 66 mV | 66 mV | 66 mV | 40 to 80 mV |
 | DVDD12 rising threshold (ideal VREF) | 1.071 V | 1.071 V | 1.071 V | at most 1.08 V |
-| power_on_clamp release, 1 ms ramp | 1.17 V | 1.56 V | 1.08 V | under 1.5 V |
+| power_on_clamp release, 1 ms / 100 us ramp | 1.00 / 1.04 V | 1.40 / 1.44 V | 0.94 / 1.00 V | under 1.5 V |
 | level_down OUT, 1 us DVDD12 ramp, AVDD33 up | 0.034 V | 0.100 V | 0.035 V | RSTn at most 0.1 V |
 
-One block misses there. At slow_bcs (slow transistors with the low-resistance
-passives) power_on_clamp lets go at 1.56 V on a 1 ms ramp and 1.62 V on a
-100 us ramp, above the 1.5 V from which the outputs must be right, so BOD12
-would stay asserted up to that level. It is not mended yet and stands on the
-pending list. The level_down output reaching 0.100 V at the same corner is
-not a miss by itself, because reset_driver after it holds RSTn lower, but the
-margin is small.
+At first one block missed there. At slow_bcs (slow transistors with the
+low-resistance passives) power_on_clamp let go at 1.56 V on a 1 ms ramp and
+1.62 V on a 100 us ramp, above the 1.5 V from which the outputs must be right,
+so BOD12 would have stayed asserted up to that level. Its mirror PMOS are now
+4 um long and its sense NMOS 1u/4u, and the clamp row above comes from
+power_on_clamp_ramp run again at the crossed corners after that change (the
+other rows are from the first `make -j8 crossed`). level_up_check was run
+again there too, after the level shifters' input inverters went to thick
+oxide, and finished at all three. At fast_wcs the clamp now lets go at
+0.94 V on the slow ramp, a little below the 1.0 V aimed at, and its active
+current is 0.23 to 0.31 uA at the crossed corners.
+
+The level_down output reaching 0.100 V at slow_bcs is not a miss by itself,
+because reset_driver after it holds RSTn lower, but the margin is small.

@@ -43,6 +43,15 @@ ramps of the sim bench were tried with 0.2 us and stopped at tt where the
 deglitch let go at 2.99 V, so they take 50 ns too. Solver options (KLU, rshunt, cshunt, gmin, abstol,
 reltol 1e-3, trap integration) and self-heating off only moved the stop.
 
+With the Schmitt trigger gone, the step limit was raised again to 200 ns in
+every whole-macro bench but offset_start (50 ns, its figure is a settling
+time) and the 1 us ramps of lowrail (20 ns, a fiftieth of the ramp). The
+sim, lowrail, ramp, wake, detect, thresh and iq benches ran to the end at
+tt, slow_cold and fast_hot with it (`signoff sim`, schematic netlists), with
+thresholds within 0.1 mV of the 50 ns runs, and trim sessions at three
+corners gave every figure within 0.01 mV. Events, not the limit, set most of
+the time points, so this saved less than a tenth (doc/cpu_budget.md).
+
 The small step costs about 17 ms of CPU a time point on an idle core, more on
 a loaded one, so the benches were shortened to pay for it. Falling thresholds
 come from a fall and a rise at 5 or 10 mV/us with TM high, where the

@@ -1,0 +1,46 @@
+# Where the sign-off time goes
+
+The whole `.ci/run` is budgeted at 3 CPU-hours. It does not meet that: the
+last whole run took 8.7 CPU-hours, 6.1 of them in the 36 trim sessions. This
+note records where the time goes and what was tried, so that the next change
+starts from figures.
+
+## Cost of one time point
+
+A whole-macro transient costs about 3.9 ms of CPU for each Newton iteration
+on an idle core and needs 3.7 iterations for each accepted time point, so
+about 14 ms a point, and 20 to 30 ms with eight runs sharing the machine. The
+device evaluation is 78% of it and the matrix solve under 5%. The macro holds
+372 PSP transistors (7.5 us each an evaluation), 72 npn13G2 (7 us) and 194
+r3_cmc resistors (2 us), so the transistors alone take about 2.8 ms of each
+iteration. The extracted bandgap adds 38 dummy npn13G2 and 1,358 capacitors
+across the three drawn cells.
+
+These figures come from a 60 us cut of the iq deck and from single-device
+decks with 200 copies of each device, run by hand with `rusage all`.
+
+## Cost of one trim session
+
+A trim session takes 12,000 to 20,000 time points. The step limit is not what
+sets that count. Most points sit in a few kinds of event:
+
+| Event | Points, each | Count a session |
+|---|---|---|
+| power-up from 0 V (clamp, bias, bandgap, hold, deglitch, outputs) | about 1,400 | 3 or 4 |
+| a comparator flip and the logic edges after it (picosecond steps) | 200 to 700 | about 20 |
+| a change of the trim code (five bits one after another) | about 600 | 1 to 6 |
+| flat stretches at the step limit | 5 a microsecond | about 400 us |
+
+## What was tried
+
+| Change | Result | Kept |
+|---|---|---|
+| step limit 50 ns to 200 ns | trim at fast_hot seed 2 368 s to 348 s, slow_cold seed 1 516 s to 492 s, every figure within 0.01 mV | yes, in every macro bench but offset_start and the 1 us ramps of lowrail |
+| start each run from the operating point with the rails up, not from 0 V | a third fewer points, but ngspice found no operating point in 2 of 3 trim sessions (fast_hot at 27 C, tt) and in 4 of 12 trimcode samples at tt, even with gmin and source stepping and a transient operating point | no |
+| reltol 1e-3 | stops at the bandgap's npn13G2 during the power-up | no |
+| KLU solver | 7% less analysis time in one loaded comparison; the kit's .spiceinit warns that KLU does not work for every simulation | no |
+| trtol 20, itl4 30 | no change in points or iterations | no |
+
+The time of a session is set by its events, and each event is the circuit
+doing its job. What is left is to simulate fewer of them: fewer power-ups a
+session, fewer code changes, or a model where the specification allows one.
