@@ -24,7 +24,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 .control
 set num_threads=1
 save v(rstn) i(vavdd) i(vdvdd)
-tran 0.1u 185u 0 200n
+tran 0.1u 185u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(rstn) i(vavdd) i(vdvdd)

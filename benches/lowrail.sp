@@ -24,7 +24,7 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 + macro_fixture
 
 * Each run's step is at most a fiftieth of its ramp, so that a pulse on an
-* output is seen, and at most 0.2 us where the macro is up. The 1 ms ramp with
+* output is seen, and at most 0.1 us where the macro is up. The 1 ms ramp with
 * AVDD33 up stops at 0.7 V: above that the core logic has its full gain.
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ alterparam tsecond=130u
 alterparam tramp=100u
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 255u 0 200n
+tran 0.1u 255u 0 50n
 wrdata lowrail_100us.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam tfirst=1m
 alterparam ta=2m
@@ -56,7 +56,7 @@ alterparam tramp=1m
 alterparam dend=0.7
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 670u 0 200n
+tran 0.1u 670u 0 0.1u
 wrdata lowrail_1ms_avdd33_on.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

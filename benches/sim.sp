@@ -30,20 +30,20 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* Both runs take at most 0.2 us a step. With the deglitch's Schmitt trigger,
-* 1 us steps reached a regenerative flip so far off that a model returned NaN,
-* and ngspice never recovers from that.
+* The events take a 50 ns step: longer steps reach a regenerative flip so far
+* off that a model returns NaN, and ngspice never recovers from that. The slow
+* ramps take 0.1 us, which ran to the end at every corner.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 490u 0 200n
+tran 0.1u 490u 0 50n
 wrdata sim_events.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam slow=1
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 720u 0 200n
+tran 0.1u 720u 0 0.1u
 wrdata sim_ramps.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

@@ -25,13 +25,12 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* At most 0.2 us a step. With the deglitch's Schmitt trigger, 1 us steps
-* reached a regenerative flip so far off that a model returned NaN, and
-* ngspice never recovers from that.
+* A 50 ns step: longer steps reach the deglitch triggers' flips so far off
+* that a model returns NaN, and ngspice never recovers from that.
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)
-tran 0.1u 158u 0 200n
+tran 0.1u 158u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata thresh.txt v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)

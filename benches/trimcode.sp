@@ -1,16 +1,21 @@
 reed-sentry bandgap and trim ladder through all 32 codes
 * The code inputs count in binary, one code every 10 us from 20 us on, at
-* AVDD33 levels as level_up drives them. Both comparators load VREF. AVDD33
-* rises in 15 us and PD falls at 16 us: with a 3 us ramp one fast_hot sample
-* stopped in ngspice at 1.5 us.
+* AVDD33 levels as level_up drives them. Both comparators load VREF.
 
 vsup sup 0 pwl(0 0 15u {vdd})
 rsup sup avdd33 10
+
 cdec avdd33 0 10p
 vpd pd33_src 0 pwl(0 {vdd} 16u {vdd} 16.01u 0)
 vpdb pdb33_src 0 pwl(0 0 16u 0 16.01u {vdd})
 rpd pd33_src pd33 1k
 rpdb pdb33_src pdb33 1k
+
+* Breakpoints every 25 ns for the first 18 us hold the step short while the
+* cells start. With 0.2 us steps there, fast_hot samples stopped in ngspice at
+* the start-up, and a 50 ns limit on the whole run doubles its time.
+vsteps steps 0 pulse(0 1m 0 25n 25n 0 50n 360)
+rsteps steps 0 1meg
 
 xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias
 xbg avdd33 0 pd33 pdb33 vbp vbg amp amp bandgap

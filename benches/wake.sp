@@ -33,13 +33,12 @@ vibias ibias_supply 0 1.5
 rsense ibias_supply ibias_drain 100k
 xmprobe ibias_drain xf.xdut.vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1
 
-* At most 0.2 us a step. With the deglitch's Schmitt trigger, 1 us steps
-* reached a regenerative flip so far off that a model returned NaN, and
-* ngspice never recovers from that.
+* A 50 ns step: longer steps reach the deglitch triggers' flips so far off
+* that a model returns NaN, and ngspice never recovers from that.
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.xdut.cmp33)
-tran 0.1u 50u 0 200n
+tran 0.1u 50u 0 50n
 meas tran tfall when v(xf.xdut.cmp33)=1.48 fall=1 from=24u
 meas tran vfall find v(xf.avdd33) at=tfall
 meas tran trise when v(xf.xdut.cmp33)=1.48 rise=1 from=36u
@@ -55,7 +54,7 @@ alterparam low2=$&level2
 alterparam inside=$&level3
 reset
 save v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)
-tran 0.1u 180u 0 200n
+tran 0.1u 180u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(xf.avdd33) v(pd) v(rstn) v(ibias_drain) v(xf.xdut.vbg)

@@ -278,7 +278,8 @@ with the run that covers each.
      - One mismatch sample of the trimcode bench stopped in ngspice during a
        3 us AVDD33 ramp at fast_hot.
      - minor
-     - AVDD33 rises in 15 us and PD falls after it.
+     - AVDD33 rises in 15 us, PD falls after it, and breakpoints every
+       25 ns keep the step short while the cells start.
      - trimcode bench at every corner with 12 samples.
 
 The Verilog-A model's own threshold rows (a model fault cannot be caught by

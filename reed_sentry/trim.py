@@ -41,7 +41,7 @@ TEMPERATURES = (27, 0, 85)
 DRAWN = ("bandgap", "trim_ladder", "comparator")
 
 TARGET = 2.90
-MAX_STEP = 200e-9
+MAX_STEP = 50e-9
 
 # ramps through the thresholds, V/s
 RATE_TRIMMED = 5e3

@@ -35,7 +35,7 @@ sets that count. Most points sit in a few kinds of event:
 
 | Change | Result | Kept |
 |---|---|---|
-| step limit 50 ns to 200 ns | trim at fast_hot seed 2 368 s to 348 s, slow_cold seed 1 516 s to 492 s, every figure within 0.01 mV | yes, in every macro bench but offset_start and the 1 us ramps of lowrail |
+| step limit 50 ns to 200 ns | trim at fast_hot seed 2 368 s to 348 s, slow_cold seed 1 516 s to 492 s, every figure within 0.01 mV; but with the drawn cells extracted, 2 of 12 fast_hot trimcode samples stopped at the start-up with 0.2 us steps | no |
 | start each run from the operating point with the rails up, not from 0 V | a third fewer points, but ngspice found no operating point in 2 of 3 trim sessions (fast_hot at 27 C, tt) and in 4 of 12 trimcode samples at tt, even with gmin and source stepping and a transient operating point | no |
 | reltol 1e-3 | stops at the bandgap's npn13G2 during the power-up | no |
 | KLU solver | 7% less analysis time in one loaded comparison; the kit's .spiceinit warns that KLU does not work for every simulation | no |

@@ -43,14 +43,16 @@ ramps of the sim bench were tried with 0.2 us and stopped at tt where the
 deglitch let go at 2.99 V, so they take 50 ns too. Solver options (KLU, rshunt, cshunt, gmin, abstol,
 reltol 1e-3, trap integration) and self-heating off only moved the stop.
 
-With the Schmitt trigger gone, the step limit was raised again to 200 ns in
-every whole-macro bench but offset_start (50 ns, its figure is a settling
-time) and the 1 us ramps of lowrail (20 ns, a fiftieth of the ramp). The
-sim, lowrail, ramp, wake, detect, thresh and iq benches ran to the end at
-tt, slow_cold and fast_hot with it (`signoff sim`, schematic netlists), with
-thresholds within 0.1 mV of the 50 ns runs, and trim sessions at three
-corners gave every figure within 0.01 mV. Events, not the limit, set most of
-the time points, so this saved less than a tenth (doc/cpu_budget.md).
+With the Schmitt trigger gone, a 200 ns limit was tried again. On the
+schematic netlists the sim, lowrail, ramp, wake, detect, thresh and iq
+benches ran to the end at tt, slow_cold and fast_hot with it, with thresholds
+within 0.1 mV of the 50 ns runs, and three trim sessions gave every figure
+within 0.01 mV. It saved less than a tenth, because events and not the limit
+set most of the time points (doc/cpu_budget.md). With the drawn cells
+extracted, though, trimcode stopped in 2 of 12 fast_hot samples during the
+start-up with 0.2 us steps, so the whole-macro benches keep the 50 ns limit
+that ran every sample of the last whole run, and trimcode gets breakpoints
+every 25 ns while its cells start.
 
 The small step costs about 17 ms of CPU a time point on an idle core, more on
 a loaded one, so the benches were shortened to pay for it. Falling thresholds
