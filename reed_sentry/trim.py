@@ -50,14 +50,14 @@ RATE_UNTRIMMED = 10e3
 
 # A trimmed threshold lies within 2.895 V +- 20 mV at 0 to 85 C, and the lag
 # at 5 mV/us is under 25 mV. An untrimmed one may lie anywhere the trim can
-# reach (2.75 to 3.05 V), with up to 30 mV of lag at 10 mV/us.
+# reach (2.75 to 3.05 V), with up to 40 mV of lag at 10 mV/us and slow_cold.
 PASS_TOP = 2.93
 PASS_BOTTOM = 2.845
 PASS_END = 2.945
 DVDD_TOP = 1.11
 DVDD_BOTTOM = 0.98
-UNTRIMMED_TOP = 3.10
-UNTRIMMED_BOTTOM = 2.68
+UNTRIMMED_TOP = 3.16
+UNTRIMMED_BOTTOM = 2.64
 
 RAIL_RAMP = 10e-6
 SETTLE_END = 22e-6          # bandgap settled, hold and deglitch released
@@ -348,7 +348,7 @@ def hand_setup(corner_name, seed, folder):
     kit = Path(pdk_root) / "ihp-sg13g2"
     models = kit / "libs.tech" / "ngspice" / "models"
     text = header(corner_name, models, mismatch=True)
-    text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear maxord=2\n* corner", 1)
+    text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear maxord=2 klu\n* corner", 1)
     (folder / "header.spice").write_text(text)
     extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in DRAWN]
     missing = [str(path) for path in extracted if not path.exists()]

@@ -38,8 +38,27 @@ sets that count. Most points sit in a few kinds of event:
 | step limit 50 ns to 200 ns | trim at fast_hot seed 2 368 s to 348 s, slow_cold seed 1 516 s to 492 s, every figure within 0.01 mV; but with the drawn cells extracted, 2 of 12 fast_hot trimcode samples stopped at the start-up with 0.2 us steps | no |
 | start each run from the operating point with the rails up, not from 0 V | a third fewer points, but ngspice found no operating point in 2 of 3 trim sessions (fast_hot at 27 C, tt) and in 4 of 12 trimcode samples at tt, even with gmin and source stepping and a transient operating point | no |
 | reltol 1e-3 | stops at the bandgap's npn13G2 during the power-up | no |
-| KLU solver | 7% less analysis time in one loaded comparison; the kit's .spiceinit warns that KLU does not work for every simulation | no |
+| KLU solver | 7% less analysis time on the schematic netlists; with the drawn cells extracted, 7 times less (below) | yes |
 | trtol 20, itl4 30 | no change in points or iterations | no |
+
+## Extraction and the solver
+
+With the drawn cells extracted, the macro grew by 38 dummy npn13G2 tied to
+VSS, 1,358 capacitors and several hundred internal nets, and the first whole
+run on it took far longer than on the schematic: trim sessions 15 to 19
+minutes where they had taken 8 to 12, and the sim bench at slow_cold 33
+minutes for its first transient alone. The same first 120 us of that
+transient, by hand on an idle machine, took 128 s on the schematic netlists
+and 500 s on the extracted ones with the same number of Newton iterations.
+The time went into the sparse solver (Sparse 1.3), not into the devices.
+With KLU the extracted run took 70 s. The kit's .spiceinit warns that KLU
+does not work for every simulation, so the figures were compared. A trim
+session on the extracted cells (tt, seed 1) gave TCODE 19 and the same
+thresholds with both solvers to 0.01 mV (27 C 2.89573 V, DVDD12 falling
+1.04133 V with KLU and 1.04134 V with Sparse 1.3), in 9 minutes instead of
+15 on the loaded machine, and thresh on the extracted cells gave hysteresis
+within 0.5 mV of the schematic runs. The macro benches and `make trim` use KLU; the drawn core's own benches
+in signoff/core.toml keep the default solver.
 
 The time of a session is set by its events, and each event is the circuit
 doing its job. What is left is to simulate fewer of them: fewer power-ups a
