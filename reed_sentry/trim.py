@@ -48,12 +48,14 @@ RATE_TRIMMED = 5e3
 RATE_DVDD = 10e3
 RATE_UNTRIMMED = 10e3
 
-# A trimmed threshold lies within 2.895 V +- 20 mV at 0 to 85 C, and the lag
-# at 5 mV/us is under 25 mV. An untrimmed one may lie anywhere the trim can
-# reach (2.75 to 3.05 V), with up to 40 mV of lag at 10 mV/us and slow_cold.
-PASS_TOP = 2.93
-PASS_BOTTOM = 2.845
-PASS_END = 2.945
+# A trimmed threshold may lie anywhere in the specification's 2.857 to 2.943 V,
+# and the lag at 5 mV/us is under 25 mV. The pass starts 47 mV above that, so
+# that the comparator has decided "good" before the fall. An untrimmed
+# threshold may lie anywhere the trim can reach (2.75 to 3.05 V), with up to
+# 40 mV of lag at 10 mV/us and slow_cold.
+PASS_TOP = 2.99
+PASS_BOTTOM = 2.81
+PASS_END = 3.0
 DVDD_TOP = 1.11
 DVDD_BOTTOM = 0.98
 UNTRIMMED_TOP = 3.16
@@ -94,7 +96,7 @@ class Run:
     def avdd_pass(self, key, top, bottom, end, rate):
         avdd = self.sources["avdd"]
         avdd.to(top, 1e-6)
-        avdd.hold_until(avdd.end + 1e-6)
+        avdd.hold_until(avdd.end + 2e-6)
         self.windows[f"{key}_fall"] = avdd.end
         avdd.ramp(bottom, rate)
         self.windows[f"{key}_rise"] = avdd.end

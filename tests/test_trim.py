@@ -10,7 +10,7 @@ def lagging(time, rail, threshold, lag_s, supply):
 
 
 def pass_waves(threshold, lag_s=3e-6):
-    """AVDD33 at the fused runs' pass: 2.93 V, down to 2.845 V and up to 2.945 V at 5 mV/us."""
+    """AVDD33 at the fused runs' pass: 2.99 V, down to 2.81 V and up to 3.0 V at 5 mV/us."""
     run = trim.fused_run(85, 1.2, 0)
     times, levels = zip(*run.sources["avdd"].points)
     time = np.linspace(0, times[-1], 20001)
