@@ -281,6 +281,14 @@ with the run that covers each.
      - AVDD33 rises in 15 us, PD falls after it, and breakpoints every
        25 ns keep the step short while the cells start.
      - trimcode bench at every corner with 12 samples.
+   * - 27
+     - The trim bench's pass started at 2.93 V, sized for thresholds near
+       2.895 V. A sample trimmed to TCODE 00000 at 2.927 V never saw its
+       comparator decide "good", so its session gave no value.
+     - serious
+     - The pass starts at 2.99 V and falls to 2.81 V, so the whole
+       2.857 to 2.943 V window and the lag lie inside it.
+     - trim bench, every trim row, at every corner and sample.
 
 The Verilog-A model's own threshold rows (a model fault cannot be caught by
 model agreement alone) and sar_bench's late threshold model belong to parts

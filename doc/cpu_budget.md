@@ -1,7 +1,10 @@
 # Where the sign-off time goes
 
 The whole `.ci/run` is budgeted at 3 CPU-hours. It does not meet that: the
-last whole run took 8.7 CPU-hours, 6.1 of them in the 36 trim sessions. This
+whole run at commit 3a44ff9, with the drawn cells extracted and KLU, took 70
+minutes and 8.1 CPU-hours on this 8-core machine, and its 36 trim sessions
+ran for 5.5 hours between them (8 runs at once). The longest single run was
+10.2 minutes. This
 note records where the time goes and what was tried, so that the next change
 starts from figures.
 
