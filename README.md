@@ -108,7 +108,7 @@ lies at 2.92 to 2.94 V, inside the limit but above the start of the bench's
 pass (2.93 V), and the session gave no value for any trim row. The pass now
 starts at 2.99 V (doc/failures/trim-pass-window.md). Run by hand after that
 change on the same netlists, that sample gives 2.918, 2.927 and 2.941 V at 0,
-27 and 85 C (6 mV inside the limit at 85 C), DVDD12 1.052 V falling and
+27 and 85 C (2 mV inside the limit at 85 C), DVDD12 1.052 V falling and
 1.061 V rising, and 3.082 V before trim. The whole run was not repeated with
 the new pass.
 
@@ -121,8 +121,9 @@ PASS, with the planted layout fault caught):
 | VBG change of the drawn bandgap from 0 to 85 C | at most 12 mV | 6.3 mV (fast_hot sample 12) |
 | Input offset of the drawn comparator | -5 to 5 mV | -2.2 mV (fast_hot sample 9) |
 
-The trimmed thresholds hold with 6 mV or more to spare, but the untrimmed
-spread is wide: 10 of 35 samples lie outside +-3% and two (slow_cold sample 5
+The 35 trimmed sessions of the run hold with 21 mV or more to spare, but
+slow_cold sample 5 comes within 2 mV at 85 C, and the untrimmed spread is
+wide: 10 of 35 samples lie outside +-3% and two (slow_cold sample 5
 and tt sample 5) above 3.07 V, where TCODE 00000 is the lowest the trim can
 go. A forced amplifier offset reaches VBG with a gain near 11 (offset_start:
 +-10 mV moves VBG by about 0.1 V), so the bandgap amplifier's mismatch is the
