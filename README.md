@@ -109,8 +109,10 @@ pass (2.93 V), and the session gave no value for any trim row. The pass now
 starts at 2.99 V (doc/failures/trim-pass-window.md). Run by hand after that
 change on the same netlists, that sample gives 2.918, 2.927 and 2.941 V at 0,
 27 and 85 C (2 mV inside the limit at 85 C), DVDD12 1.052 V falling and
-1.061 V rising, and 3.082 V before trim. The whole run was not repeated with
-the new pass.
+1.061 V rising, and 3.082 V before trim. After the change `signoff sim` of
+the trim bench at slow_cold and fast_hot (24 sessions, same netlists) met
+every trim row; the 23 sessions that also ran in the whole run moved by at
+most 0.2 mV. The whole run was not repeated with the new pass.
 
 The drawn core, alone and extracted (signoff/core.toml, same run, SIGNOFF
 PASS, with the planted layout fault caught):

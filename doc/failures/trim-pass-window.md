@@ -20,4 +20,7 @@ side: it starts at 2.99 V, 47 mV above 2.943 V, holds there for 2 us, falls to
 reed_sentry.trim`, extracted drawn cells, KLU) slow_cold seed 5 now gives
 TCODE 0, 2.918 / 2.927 / 2.941 V at 0 / 27 / 85 C and DVDD12 1.052 V falling
 and 1.061 V rising, and tt seed 1 gives the figures of the whole run to the
-last digit. The whole run was not repeated with this change.
+last digit. `signoff sim` of the trim bench at slow_cold and fast_hot (24
+sessions) then met every trim row, and the 23 sessions that also ran in the
+whole run moved by at most 0.2 mV. The whole run was not repeated with this
+change.
