@@ -10,11 +10,9 @@ Run by signoff as a command bench.
 
 import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
-from reed_sentry import post
+from reed_sentry import ngspice, post
 
 ROOT = Path(__file__).resolve().parent.parent
 OFFSET = 0.01
@@ -114,13 +112,7 @@ def main():
     deck = folder / "offset_start.sp"
     deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
                                 plus=alters(names, OFFSET), minus=alters(names, -OFFSET)))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "offset_start.log").write_text(log)
-    if result.returncode != 0 or any(word in log for word in ("Error", "aborted", "Timestep too small")):
-        sys.stderr.write(log[-3000:])
-        raise SystemExit(f"ngspice failed on {deck}")
+    ngspice.run(deck, "offset_start.log")
     print(f"offset_devices = {len(names)}")
     post.offset_start(folder)
 

@@ -25,13 +25,11 @@ Run by signoff as a command bench, or by hand: python3 -m reed_sentry.trim --cor
 import argparse
 import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 
-from reed_sentry import measure
+from reed_sentry import measure, ngspice
 from reed_sentry.corners import corner, header
 from reed_sentry.pwl import Wave, clock
 from reed_sentry.waves import read_wrdata
@@ -390,14 +388,7 @@ def main(argv=None):
         settings = corner(args.corner)
 
     deck, runs = write_deck(folder, header_path, netlist_path, settings)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                            capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "trim.log").write_text(log)
-    if result.returncode != 0 or any(word in log for word in ("Error", "aborted", "Timestep too small")):
-        sys.stderr.write(log[-3000:])
-        raise SystemExit(f"ngspice failed on {deck}")
+    ngspice.run(deck, "trim.log")
 
     figures = evaluate(folder, runs, settings["dvdd"])
     print(f"tcode = {figures.pop('tcode')}")
