@@ -21,10 +21,10 @@ LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(DRAWN))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup crossed layout-plots netlists cosim check-env check-corner block sim trim signoff test datasheet \
+.PHONY: all setup crossed layout-plots netlists cosim model check-env check-corner block sim trim signoff test datasheet \
 	ramps layout lvs pex clean
 
-all: setup netlists cosim layout
+all: setup netlists cosim layout model
 
 setup: $(VENV)/installed
 
@@ -59,6 +59,13 @@ build/cosim/trim_sar_cosim.so: rtl/trim_sar_cosim.sv rtl/trim_sar.sv
 	cat $^ > build/cosim/trim_sar_cosim.v
 	cd build/cosim && ngspice -b $(VLNGGEN) trim_sar_cosim.v > vlnggen.log 2>&1
 	@test -f $@ || { tail -20 build/cosim/vlnggen.log >&2; echo "vlnggen made no $@" >&2; exit 1; }
+
+# Verilog-A model, compiled for ngspice's OSDI
+model: build/model/reed_sentry.osdi
+
+build/model/reed_sentry.osdi: model/reed_sentry.va
+	@mkdir -p build/model
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log >&2; exit 1; }
 
 # design bench of one block: make block DECK=benches/blocks/bandgap_temp.sp CORNER=tt
 block: setup netlists check-corner

@@ -341,14 +341,15 @@ def evaluate(folder, runs, dvdd):
 
 
 def hand_setup(corner_name, seed, folder):
-    """Header and netlist for a run outside signoff, as signoff makes them for a sample."""
+    """Header and netlist for a run outside signoff, as signoff makes them for a sample (no seed: nominal)."""
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SystemExit("PDK_ROOT is not set")
     kit = Path(pdk_root) / "ihp-sg13g2"
     models = kit / "libs.tech" / "ngspice" / "models"
-    text = header(corner_name, models, mismatch=True)
-    text = text.replace("* corner", f".option seed={seed} reltol=1e-4 method=gear maxord=2 klu\n* corner", 1)
+    text = header(corner_name, models, mismatch=seed is not None)
+    seed_option = "" if seed is None else f"seed={seed} "
+    text = text.replace("* corner", f".option {seed_option}reltol=1e-4 method=gear maxord=2 klu\n* corner", 1)
     (folder / "header.spice").write_text(text)
     extracted = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in DRAWN]
     missing = [str(path) for path in extracted if not path.exists()]
