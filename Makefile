@@ -125,8 +125,13 @@ lvs: layout netlists
 pex: layout netlists
 	signoff extract signoff/reed_sentry.toml $(DRAWN)
 
-datasheet ramps:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# slow-ramp and trim-code sweeps on the model, parameters fitted at CORNER: make ramps CORNER=tt
+ramps: all check-corner pex
+	$(PYTHON) -m reed_sentry.ramps --corner $(CORNER)
+
+# doc/datasheet.md, its plots and the README results, from the last signoff run and make ramps
+datasheet: setup netlists
+	$(PYTHON) -m reed_sentry.datasheet
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ module reed_sentry(AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, T
     // comparator: input offset, decision time constant, width of the decision
     parameter real cmp_offset = 0.0;
     parameter real cmp_tau = 1e-6 from (0:inf);
-    parameter real cmp_width = 50e-6 from (0:inf);
+    parameter real cmp_width = 10e-6 from (0:inf);
 
     // deglitch: time to report a rail good and time to report it bad
     parameter real deglitch_rise = 4e-6 from (0:inf);
