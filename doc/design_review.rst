@@ -74,8 +74,9 @@ brings it; those parts are on the pending list.
      - TM enters trim_sar through a two-flop synchroniser on TCLK, the first
        edge after it loads 10000 and each decision comes a full TCLK period
        after the code changed.
-     - trim bench with TM rising 0.5 us before a TCLK edge; sar_bench (not
-       built yet) with a late threshold model and TCLK phase swept.
+     - trim bench with TM rising 0.5 us before a TCLK edge; sar_bench with a
+       die model that answers 8.5 to 9.9 us late and TM's edge swept over
+       twelve TCLK phases (row logic_bench).
    * - 8
      - Nothing held RSTn between the thick-oxide threshold and the point where
        the bias and bandgap regulate, so on a 1 V/ms ramp the release node
@@ -98,7 +99,8 @@ brings it; those parts are on the pending list.
        valid (10001, 47 mV low).
      - minor
      - PD high resets trim_sar.
-     - sar_bench (not built yet) with a PD pulse mid-search.
+     - sar_bench with PD and TM pulses after edges 3 to 9 of a search (row
+       logic_bench).
    * - 11
      - The power-down figure left out the leakage of trim_sar's cells.
      - minor
@@ -122,7 +124,9 @@ brings it; those parts are on the pending list.
        another.
      - minor
      - TCODE is final eight TCLK edges after TM rises.
-     - trim bench; sar_bench (not built yet).
+     - trim bench; sar_bench checks TCODE 00000 up to the seventh edge and
+       the result from the eighth (row logic_bench, and the fault
+       trim_sar_single_sync that shows it one edge early).
 
 A second reading of the plan added two cases, each worked by hand before
 anything was simulated.
@@ -146,10 +150,9 @@ anything was simulated.
        low, so that the output device lifts VBG until the npn branches conduct
        (about 0.6 V), and then draws nothing. POR and PD preset it, so every
        wake-up and every release of the clamp kicks it.
-     - the bandgap start-up design bench at every corner, with a +-10 mV
-       amplifier offset in a bench-only copy. A whole-macro wake with the
-       offset forced at every corner is not built yet and is on the pending
-       list.
+     - the offset_start bench: the whole macro's cold start with a +-10 mV
+       amplifier offset forced on the amplifier's input devices at every
+       corner (rows offset_start_settle and offset_start_vbg).
    * - 16
      - BOD12 reported a good core rail as low while AVDD33 sat between 1.5 V
        and the clamp's release (about 1.8 V in the plan), and the sim bench
@@ -290,10 +293,12 @@ with the run that covers each.
        2.857 to 2.943 V window and the lag lie inside it.
      - trim bench, every trim row, at every corner and sample.
 
-The Verilog-A model's own threshold rows (a model fault cannot be caught by
-model agreement alone) and sar_bench's late threshold model belong to parts
-that are not built yet and stay on the pending list. ``make trim`` now runs on
-the extracted netlists of the drawn cells, as sign-off does.
+The Verilog-A model has rows of its own on its threshold and hysteresis
+(model_threshold and model_hysteresis), because a fault in a block moves the
+model and the transistors together and model agreement alone cannot see it;
+the hysteresis fault of divider_avdd is planted a second time against
+model_hysteresis. ``make trim`` runs on the extracted netlists of the drawn
+cells, as sign-off does.
 
 The whole run does not meet its CPU budget of 3 CPU-hours. doc/cpu_budget.md
 records where the time goes and what was tried.

@@ -14,8 +14,8 @@ module reed_sentry(AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, T
     electrical AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, TM, TCLK;
     electrical TCODE4, TCODE3, TCODE2, TCODE1, TCODE0, RSTN, BOD33, BOD12;
 
-    // state nodes: comparator decisions, deglitch integrators and their triggers, start-up hold
-    electrical good33, good12, count33, count12, flag33, flag12, hold_timer;
+    // state nodes: comparator integrators and decisions, deglitch integrators and their triggers, start-up hold
+    electrical decide33, decide12, good33, good12, count33, count12, flag33, flag12, hold_timer;
 
     // bandgap, VBG = vbg27 + tc1 dT + tc2 dT^2 with dT from 27 C
     parameter real vbg27 = 1.06;
@@ -32,10 +32,10 @@ module reed_sentry(AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, T
     parameter real tap12_fall = 0.507;
     parameter real tap12_rise = 0.503;
 
-    // comparator: input offset, decision time constant, width of the decision
+    // comparator: input offset, and the integration rate of its decision per volt of overdrive
     parameter real cmp_offset = 0.0;
-    parameter real cmp_tau = 1e-6 from (0:inf);
-    parameter real cmp_width = 10e-6 from (0:inf);
+    parameter real cmp_gain = 1.7e8 from (0:inf);
+    parameter real cmp_width = 1e-6 from (0:inf);
 
     // deglitch: time to report a rail good and time to report it bad
     parameter real deglitch_rise = 4e-6 from (0:inf);
@@ -61,7 +61,7 @@ module reed_sentry(AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, T
 
     real dvdd, half, dvdd_up, pd, tm, code, enabled, ready;
     real vbg, vref, dtemp;
-    real tap33, tap12, target33, target12;
+    real tap33, tap12, drive33, drive12;
     real up33, up12, rate_up, rate_down;
     real good33_out, good12_out, rstn, bod33, bod12;
 
@@ -101,10 +101,21 @@ module reed_sentry(AVDD33, DVDD12, VSS, PD, TRIM4, TRIM3, TRIM2, TRIM1, TRIM0, T
         // comparators: the tap follows the decision, except that TM holds the falling tap
         tap33 = V(AVDD33, VSS) * (tap33_rise + (tap33_fall - tap33_rise) * (1 - (1 - tm) * (1 - V(good33, VSS))));
         tap12 = V(DVDD12, VSS) * (tap12_rise + (tap12_fall - tap12_rise) * (1 - (1 - tm) * (1 - V(good12, VSS))));
-        target33 = ready * step_of(tap33 - vref - cmp_offset, cmp_width);
-        target12 = ready * step_of(tap12 - vref - cmp_offset, cmp_width);
-        I(good33, VSS) <+ cmp_tau * ddt(V(good33, VSS)) + V(good33, VSS) - target33;
-        I(good12, VSS) <+ cmp_tau * ddt(V(good12, VSS)) + V(good12, VSS) - target12;
+        // Each decision integrates its overdrive between soft stops at -1 and +1, so a
+        // ramp through the threshold is answered after sqrt(2 / (cmp_gain * slope)).
+        // Until the hold lets go the decision is driven to "bad".
+        drive33 = cmp_gain * (tap33 - vref - cmp_offset);
+        drive12 = cmp_gain * (tap12 - vref - cmp_offset);
+        I(decide33, VSS) <+ ddt(V(decide33, VSS));
+        I(decide33, VSS) <+ -ready * drive33 * (step_of(drive33, cmp_width) * step_of(0.98 - V(decide33, VSS), state_width)
+                                             + (1 - step_of(drive33, cmp_width)) * step_of(V(decide33, VSS) + 0.98, state_width));
+        I(decide33, VSS) <+ (1 - ready) * (V(decide33, VSS) + 1) / 100e-9;
+        I(decide12, VSS) <+ ddt(V(decide12, VSS));
+        I(decide12, VSS) <+ -ready * drive12 * (step_of(drive12, cmp_width) * step_of(0.98 - V(decide12, VSS), state_width)
+                                             + (1 - step_of(drive12, cmp_width)) * step_of(V(decide12, VSS) + 0.98, state_width));
+        I(decide12, VSS) <+ (1 - ready) * (V(decide12, VSS) + 1) / 100e-9;
+        I(good33, VSS) <+ trigger_tau * ddt(V(good33, VSS)) + V(good33, VSS) - step_of(V(decide33, VSS), state_width);
+        I(good12, VSS) <+ trigger_tau * ddt(V(good12, VSS)) + V(good12, VSS) - step_of(V(decide12, VSS), state_width);
 
         // deglitch: integrate up while good and down while bad, between soft stops at 0.02 and 0.98
         rate_up = 0.68 / deglitch_rise;

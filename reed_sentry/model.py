@@ -313,14 +313,15 @@ def ladder_line(ratios):
 
 
 def comparator_terms(trip_fall, trip_rise, vref, tap_rate):
-    """Input offset and decision time constant from a fall and a rise of the tap through VREF.
+    """Input offset and integration gain from a fall and a rise of the tap through VREF.
 
-    The model's first-order decision crosses half-way ln 2 time constants after its input.
+    The model's decision integrates its overdrive from one stop to the middle, so
+    on a ramp of slope s it answers after t = sqrt(2 / (gain s)).
     """
-    if trip_rise < trip_fall:
-        raise ValueError(f"the rising trip {trip_rise} lies below the falling one {trip_fall}")
+    if trip_rise <= trip_fall:
+        raise ValueError(f"the rising trip {trip_rise} does not lie above the falling one {trip_fall}")
     lag = 0.5 * (trip_rise - trip_fall) / tap_rate
-    return {"cmp_offset": 0.5 * (trip_fall + trip_rise) - vref, "cmp_tau": max(lag, 1e-9) / math.log(2)}
+    return {"cmp_offset": 0.5 * (trip_fall + trip_rise) - vref, "cmp_gain": 2 / (tap_rate * lag ** 2)}
 
 
 def sar_search(threshold_above):

@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 import pytest
 
@@ -57,7 +55,7 @@ def test_comparator_terms():
     # trips 2 mV below and 4 mV above a 0.53 V reference on a 1 mV/us ramp
     terms = model.comparator_terms(0.528, 0.534, 0.53, 1e3)
     assert terms["cmp_offset"] == pytest.approx(1e-3)
-    assert terms["cmp_tau"] == pytest.approx(3e-6 / math.log(2))
+    assert terms["cmp_gain"] == pytest.approx(2 / (1e3 * 3e-6 ** 2))
 
 
 def test_comparator_terms_refuse_swapped_trips():

@@ -111,6 +111,8 @@ requirements.txt and installed by `make setup` into the project's own .venv.
 
 ## Further reading
 
+- `doc/datasheet.md`: the datasheet, generated from the last sign-off run
+- `doc/model.md`: the Verilog-A model's equations and how its parameters are fitted
 - `doc/design_review.rst`: the faults found in the plan, and the runs that cover them
 - `doc/failures/`: design failures met on the way, with cause and fix
 - `signoff/pending`: what is not met or not built yet
