@@ -66,3 +66,41 @@ in signoff/core.toml keep the default solver.
 The time of a session is set by its events, and each event is the circuit
 doing its job. What is left is to simulate fewer of them: fewer power-ups a
 session, fewer code changes, or a model where the specification allows one.
+
+## Where a session's time goes, and the floor
+
+A trim session at tt (seed 1, drawn cells extracted, KLU) was run by hand on a
+machine with one other ngspice job, with `rusage` after each transient:
+
+| Run | Analysis time | Time points | Newton iterations |
+|---|---|---|---|
+| search at 27 C: power-up, eight TCLK edges, the 27 C pass | 144 s | 9,111 | 27,391 |
+| 0 C: power-up and one pass | 64 s | 4,694 | 13,888 |
+| 85 C: power-up and one pass | 68 s | 4,552 | 13,233 |
+
+The run at the corner's own temperature, which adds the DVDD12 passes and the
+untrimmed pass, took about 150 s in the whole run (195 s with eight runs at
+once). A session is therefore about 7.5 CPU-minutes on an idle core, and the
+36 sessions about 4.5 CPU-hours before any other bench.
+
+A sampling profile of the same deck (`perf record`, 100 s) put 43% of the time
+in the PSP model's evaluation (psp103.osdi), 16% in the maths library (most of
+it the PSP model's pow, exp and log), 33% in ngspice itself (the VBIC npn13G2,
+the matrix, the capacitors and the time-step control) and 4% in the r3_cmc
+resistors. The cost of a point is the transistors, and the number of points
+is the events.
+
+A 200 ns step limit with breakpoints every 25 ns during each power-up was
+tried on the same session: its search run had reached only 65 us of 178 us
+after 350 s, against 144 s for the whole run at 50 ns, because Newton failed
+more often on the longer steps and each failure cut the step by eight. It was
+stopped and not kept.
+
+Even with the DVDD12 and untrimmed passes free and each single-temperature run
+halved, the search run alone (about 144 s a session) and one other run would
+take about 2.1 CPU-hours for the 36 sessions, and the other benches took 2.6
+CPU-hours in the whole run. So the 3 CPU-hour budget cannot be met while the
+specification asks for the trimmed threshold of 12 mismatch samples at each
+corner from a transistor search on the whole macro with the extracted core.
+Cutting the cost further needs a cheaper device evaluation or fewer
+transistors in the session, neither of which the benches can change.
