@@ -172,15 +172,18 @@ def iq(folder):
 
     # windows of iq.sp
     def drawn(name, start, stop):
-        return measure.average_current(time, waves[name], start, stop)
+        return measure.average_current(time, pick(waves, name), start, stop)
 
     active33 = drawn("i(vavdd)", 50e-6, 70e-6)
     active = active33 + drawn("i(vdvdd)", 50e-6, 70e-6)
     absent = drawn("i(vavdd)", 105e-6, 125e-6)
-    down = drawn("i(vavdd)", 165e-6, 185e-6) + drawn("i(vdvdd)", 165e-6, 185e-6)
+    # trim_sar's gate netlist, on a supply of its own beside the macro
+    sar_cells = drawn("i(vdsar)", 165e-6, 185e-6)
+    down = drawn("i(vavdd)", 165e-6, 185e-6) + drawn("i(vdvdd)", 165e-6, 185e-6) + sar_cells
     print(f"active_avdd33_ua = {active33 * 1e6:.4f}")
     print(f"active_ua = {active * 1e6:.4f}")
     print(f"pd_na = {down * 1e9:.4f}")
+    print(f"pd_sar_cells_na = {sar_cells * 1e9:.4f}")
     print(f"no_dvdd12_na = {absent * 1e9:.4f}")
 
 

@@ -110,11 +110,13 @@ def test_thresh_with_a_comparator_that_never_trips_fails(tmp_path, monkeypatch):
         post.main(["thresh"])
 
 
-def iq_waves(active, absent, down):
+def iq_waves(active, absent, down, sar_cells=0.0):
     time = np.linspace(0, 185e-6, 3701)
     avdd = np.select([time < 75e-6, time < 130e-6], [-active, -absent], -down)
+    # the gate netlist draws more while its supply settles, outside the window
+    sar = np.where(time < 130e-6, -10 * sar_cells, -sar_cells)
     return {"time": time, "v(rstn)": np.full(time.size, DVDD), "i(vavdd)": avdd,
-            "i(vdvdd)": np.where(time < 75e-6, -1e-6, 0.0)}
+            "i(vdvdd)": np.where(time < 75e-6, -1e-6, 0.0), "i(vdsar)": sar}
 
 
 def test_iq_reads_each_window(tmp_path, monkeypatch, capsys):
@@ -126,6 +128,27 @@ def test_iq_reads_each_window(tmp_path, monkeypatch, capsys):
     assert result["active_ua"] == pytest.approx(10.0, rel=1e-3)
     assert result["no_dvdd12_na"] == pytest.approx(40.0, rel=1e-3)
     assert result["pd_na"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_iq_adds_the_gate_netlist_to_power_down(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "iq.txt", iq_waves(9e-6, 40e-9, 3e-9, 8.5e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    post.main(["iq"])
+    result = figures(capsys.readouterr().out)
+    assert result["pd_sar_cells_na"] == pytest.approx(8.5, rel=1e-3)
+    assert result["pd_na"] == pytest.approx(11.5, rel=1e-3)
+    assert result["active_ua"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_iq_without_the_gate_netlist_current_fails(tmp_path, monkeypatch):
+    waves = iq_waves(9e-6, 40e-9, 3e-9, 8.5e-9)
+    del waves["i(vdsar)"]
+    write(tmp_path / "iq.txt", waves)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    with pytest.raises(SystemExit, match="i\\(vdsar\\)"):
+        post.main(["iq"])
 
 
 def test_iq_with_reset_held_fails(tmp_path, monkeypatch):
