@@ -40,7 +40,7 @@ check-env:
 check-corner:
 	@case " $(CORNERS) $(CROSSED) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)': use one of $(CORNERS)" >&2; exit 1;; esac
 
-netlists: check-env $(NETLISTS)
+netlists: check-env $(NETLISTS) build/netlist/trim_sar_cells.spice
 
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/netlist
 	@mkdir -p $(HOME)/.xschem
@@ -50,6 +50,12 @@ build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sym) | build/netlist
 
 build/netlist:
 	mkdir -p $@
+
+# trim_sar on kit cells, for its power-down leakage in the iq bench
+build/netlist/trim_sar_cells.spice: flow/synth_cells.tcl rtl/trim_sar.sv reed_sentry/sar_cells.py | setup check-env build/netlist
+	@mkdir -p build/synth
+	yosys -q -l build/synth/trim_sar_cells.log -c flow/synth_cells.tcl
+	$(PYTHON) -m reed_sentry.sar_cells build/synth/trim_sar_cells.json $@
 
 # trim_sar for d_cosim: vlnggen wants one .v file, named after the library it builds
 cosim: build/cosim/trim_sar_cosim.so

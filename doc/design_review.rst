@@ -104,9 +104,9 @@ brings it; those parts are on the pending list.
    * - 11
      - The power-down figure left out the leakage of trim_sar's cells.
      - minor
-     - The iq bench simulates trim_sar's kit buffers on transistors. The
-       synthesised netlist is not simulated yet, so its leakage is still
-       missing from the figure.
+     - The iq bench simulates trim_sar's kit buffers with the macro, and the
+       synthesised gate netlist of trim_sar (yosys on the kit's cells) in
+       power-down in a deck of its own, whose current it adds.
      - iq bench, rows power_down and power_down_fast_hot.
    * - 12
      - The drift line of the error budget was too low under a PTAT trim.

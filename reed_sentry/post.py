@@ -177,8 +177,13 @@ def iq(folder):
     active33 = drawn("i(vavdd)", 50e-6, 70e-6)
     active = active33 + drawn("i(vdvdd)", 50e-6, 70e-6)
     absent = drawn("i(vavdd)", 105e-6, 125e-6)
-    # trim_sar's gate netlist, on a supply of its own beside the macro
-    sar_cells = drawn("i(vdsar)", 165e-6, 185e-6)
+    # trim_sar's gate netlist in power-down, from its own deck (iq_sar_cells.sp)
+    cells = read_wrdata(folder / "sar_cells.txt")
+    half = 0.5 * dvdd
+    if value_at(cells["time"], pick(cells, "code4"), cells["time"][-1]) < half or \
+            value_at(cells["time"], pick(cells, "tcode4"), cells["time"][-1]) > half:
+        raise SystemExit("trim_sar's gate netlist is not in its power-down state (CODE 10000, TCODE 00000)")
+    sar_cells = measure.average_current(cells["time"], pick(cells, "i(vdsar)"), 15e-6, 20e-6)
     down = drawn("i(vavdd)", 165e-6, 185e-6) + drawn("i(vdvdd)", 165e-6, 185e-6) + sar_cells
     print(f"active_avdd33_ua = {active33 * 1e6:.4f}")
     print(f"active_ua = {active * 1e6:.4f}")

@@ -110,17 +110,29 @@ def test_thresh_with_a_comparator_that_never_trips_fails(tmp_path, monkeypatch):
         post.main(["thresh"])
 
 
-def iq_waves(active, absent, down, sar_cells=0.0):
+def iq_waves(active, absent, down):
     time = np.linspace(0, 185e-6, 3701)
     avdd = np.select([time < 75e-6, time < 130e-6], [-active, -absent], -down)
-    # the gate netlist draws more while its supply settles, outside the window
-    sar = np.where(time < 130e-6, -10 * sar_cells, -sar_cells)
     return {"time": time, "v(rstn)": np.full(time.size, DVDD), "i(vavdd)": avdd,
-            "i(vdvdd)": np.where(time < 75e-6, -1e-6, 0.0), "i(vdsar)": sar}
+            "i(vdvdd)": np.where(time < 75e-6, -1e-6, 0.0)}
+
+
+def sar_cell_waves(current, code4=DVDD, tcode4=0.0):
+    # the gate netlist draws more while its supply settles, outside the window
+    time = np.linspace(0, 20e-6, 2001)
+    return {"time": time, "v(dvdd)": np.full(time.size, DVDD),
+            "i(vdsar)": np.where(time < 10e-6, -10 * current, -current),
+            "v(code4)": np.full(time.size, code4), "v(code0)": np.zeros(time.size),
+            "v(tcode4)": np.full(time.size, tcode4), "v(tcode0)": np.zeros(time.size)}
+
+
+def write_iq(folder, macro, cells):
+    write(folder / "iq.txt", macro)
+    write(folder / "sar_cells.txt", cells)
 
 
 def test_iq_reads_each_window(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "iq.txt", iq_waves(9e-6, 40e-9, 3e-9))
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), sar_cell_waves(0.0))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     post.main(["iq"])
@@ -131,7 +143,7 @@ def test_iq_reads_each_window(tmp_path, monkeypatch, capsys):
 
 
 def test_iq_adds_the_gate_netlist_to_power_down(tmp_path, monkeypatch, capsys):
-    write(tmp_path / "iq.txt", iq_waves(9e-6, 40e-9, 3e-9, 8.5e-9))
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), sar_cell_waves(8.5e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     post.main(["iq"])
@@ -142,19 +154,35 @@ def test_iq_adds_the_gate_netlist_to_power_down(tmp_path, monkeypatch, capsys):
 
 
 def test_iq_without_the_gate_netlist_current_fails(tmp_path, monkeypatch):
-    waves = iq_waves(9e-6, 40e-9, 3e-9, 8.5e-9)
-    del waves["i(vdsar)"]
-    write(tmp_path / "iq.txt", waves)
+    cells = sar_cell_waves(8.5e-9)
+    del cells["i(vdsar)"]
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), cells)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     with pytest.raises(SystemExit, match="i\\(vdsar\\)"):
         post.main(["iq"])
 
 
+def test_iq_without_the_gate_netlist_run_fails(tmp_path, monkeypatch):
+    write(tmp_path / "iq.txt", iq_waves(9e-6, 40e-9, 3e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    with pytest.raises((SystemExit, FileNotFoundError, ValueError)):
+        post.main(["iq"])
+
+
+def test_iq_with_the_gate_netlist_out_of_power_down_fails(tmp_path, monkeypatch):
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), sar_cell_waves(8.5e-9, tcode4=DVDD))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    with pytest.raises(SystemExit, match="power-down state"):
+        post.main(["iq"])
+
+
 def test_iq_with_reset_held_fails(tmp_path, monkeypatch):
     waves = iq_waves(9e-6, 40e-9, 3e-9)
     waves["v(rstn)"] = np.zeros_like(waves["time"])
-    write(tmp_path / "iq.txt", waves)
+    write_iq(tmp_path, waves, sar_cell_waves(8.5e-9))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     with pytest.raises(SystemExit):
