@@ -45,9 +45,10 @@ out of reach.
 The synthesised gate netlist of trim_sar (60 kit cells, 11 of them flops, from
 flow/synth_cells.tcl) now runs in the iq bench on the kit's transistors, in a
 deck of its own (benches/iq_sar_cells.sp), and its power-down current is added
-to the macro's. Held in power-down it draws 8.7 nA at tt, 0.7 nA at slow_cold
-and 426 nA at fast_hot (design bench by hand at each corner), so the stretch
-row at fast_hot moves from about 119 nA to about 545 nA, and the tt figure
-from 2.3 to about 11 nA, well inside its 100 nA. The same conclusion holds:
+to the macro's. Held in power-down it draws 8.7 nA at tt and 426 nA at fast_hot
+(`signoff sim` of the iq bench at each corner), and 0.7 nA at slow_cold in a
+hand run of the same deck. The iq figure at fast_hot moves from 119 to 545 nA
+against the 30 nA stretch goal, and at tt from 2.3 to 10.9 nA, well inside its
+100 nA. The same conclusion holds:
 the thin-oxide logic of the DVDD12 domain sets the fast_hot figure, and only
 switching that domain off in power-down would reach 30 nA.
