@@ -338,7 +338,8 @@ def write(build, out):
         "'Transistors, drawn core extracted' means the whole macro in ngspice with the bandgap, trim_ladder "
         "and comparator from their extracted layouts and every other cell from its schematic; the sign-off "
         "table labels these figures 'schematic', because the configuration is of kind models. Least and "
-        "greatest name the corner and sample where they were seen.", "",
+        "greatest name the corner and sample where they were seen, and the typical figure is the tt value "
+        "or the mean of the tt samples.", "",
         *lines, "",
         "### Drawn core alone", "",
         *core_lines, "",
@@ -380,10 +381,10 @@ def write(build, out):
     if README_START not in content or README_END not in content:
         raise ValueError("README.md has no generated results section")
     block = [README_START, "", f"Figures from {run}; doc/datasheet.md has the same table with its sources.", "",
-             "| Figure | Limit | Least | Greatest | Status |", "|---|---|---|---|---|"]
+             "| Figure | Limit | Least | Greatest | Source | Status |", "|---|---|---|---|---|---|"]
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        block.append(f"| {cells[0]} | {cells[1]} | {cells[2]} | {cells[4]} | {cells[6]} |")
+        block.append(f"| {cells[0]} | {cells[1]} | {cells[2]} | {cells[4]} | {cells[5]} | {cells[6]} |")
     block += ["", README_END]
     head, rest = content.split(README_START, 1)
     _, tail = rest.split(README_END, 1)
