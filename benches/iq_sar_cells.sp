@@ -9,6 +9,11 @@ vtrim4 trim4 0 pwl(0 0 1u {dvdd})
 xsar dvdd 0 0 0 pd trim4 0 0 0 0 bod33
 + code4 code3 code2 code1 code0 tcode4 tcode3 tcode2 tcode1 tcode0 trim_sar_cells
 
+* KLU, which the macro benches use, stopped this deck at slow_cold with
+* "timestep too small" 0.42 us into the supply ramp; the default solver runs it
+* at every corner, and the deck is small.
+.option sparse
+
 .control
 set num_threads=1
 set wr_singlescale
