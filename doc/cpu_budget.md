@@ -1,12 +1,13 @@
 # Where the sign-off time goes
 
-The whole `.ci/run` is budgeted at 3 CPU-hours. It does not meet that: the
-whole run at commit 3a44ff9, with the drawn cells extracted and KLU, took 70
-minutes and 8.1 CPU-hours on this 8-core machine, and its 36 trim sessions
-ran for 5.5 hours between them (8 runs at once). The longest single run was
-10.2 minutes. This
-note records where the time goes and what was tried, so that the next change
-starts from figures.
+The whole `.ci/run` is budgeted at 3 CPU-hours. It does not meet that. The
+whole run at commit 2746fe5 (drawn cells extracted, KLU, with the model,
+sar_bench and sar_flow benches) took 65 minutes and 7.7 CPU-hours on this
+8-core machine; its 36 trim sessions ran for 5.0 hours between them (8 runs at
+once), and the longest single run was 9.3 minutes. The run before the model
+and the logic benches (commit 3a44ff9) took 70 minutes and 8.1 CPU-hours on a
+more loaded machine. This note records where the time goes and what was
+tried, so that the next change starts from figures.
 
 ## Cost of one time point
 
