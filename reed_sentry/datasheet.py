@@ -227,9 +227,8 @@ def plots(spec_dir, values, ramps_dir, out_dir):
         axis.axhline(level, color="red", lw=0.8, ls="--")
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("AVDD33 falling threshold (V)")
-    axis.set_title("trimmed (lines: tt, slow_cold, fast_hot), untrimmed (x)", fontsize=8)
-    figure.tight_layout()
-    written.append(save(figure, out_dir / "datasheet_threshold_temp.png", plt))
+    written.append(finish(figure, axis, "trimmed (lines: tt, slow_cold, fast_hot), untrimmed (x)",
+                          out_dir / "datasheet_threshold_temp.png", plt))
 
     # trim code transfer on the model
     rows, _ = read_csv_rows(ramps_dir / "trim_codes.csv")
@@ -242,9 +241,8 @@ def plots(spec_dir, values, ramps_dir, out_dir):
     axis.set_xlabel("TRIM code")
     axis.set_ylabel("falling threshold (V)")
     axis.legend(fontsize=8)
-    axis.set_title("model, make ramps", fontsize=8)
-    figure.tight_layout()
-    written.append(save(figure, out_dir / "datasheet_trim_codes.png", plt))
+    written.append(finish(figure, axis, "model, make ramps",
+                          out_dir / "datasheet_trim_codes.png", plt))
 
     # detection delay against ramp rate on the model
     rows, _ = read_csv_rows(ramps_dir / "ramp_rates.csv")
@@ -258,9 +256,8 @@ def plots(spec_dir, values, ramps_dir, out_dir):
     axis.set_xlabel("AVDD33 ramp rate (V/s)")
     axis.set_ylabel("threshold to BOD33 (us)")
     axis.legend(fontsize=8)
-    axis.set_title("model, make ramps", fontsize=8)
-    figure.tight_layout()
-    written.append(save(figure, out_dir / "datasheet_detect_rate.png", plt))
+    written.append(finish(figure, axis, "model, make ramps",
+                          out_dir / "datasheet_detect_rate.png", plt))
 
     # a wake-up at tt on transistors
     waves = read_wrdata(spec_dir / "wake" / "tt" / "wake.txt")
@@ -274,9 +271,8 @@ def plots(spec_dir, values, ramps_dir, out_dir):
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.legend(fontsize=8)
-    axis.set_title("wake bench at tt, transistors, drawn core extracted", fontsize=8)
-    figure.tight_layout()
-    written.append(save(figure, out_dir / "datasheet_wake.png", plt))
+    written.append(finish(figure, axis, "wake bench at tt, transistors, drawn core extracted",
+                          out_dir / "datasheet_wake.png", plt))
 
     # supply current against AVDD33 during the iq bench's power-up ramp
     waves = read_wrdata(spec_dir / "iq" / "tt" / "iq.txt")
@@ -287,13 +283,14 @@ def plots(spec_dir, values, ramps_dir, out_dir):
     axis.plot(avdd, -waves["i(vavdd)"][ramp] * 1e6)
     axis.set_xlabel("AVDD33 (V)")
     axis.set_ylabel("AVDD33 current (uA)")
-    axis.set_title("iq bench at tt, 10 us power-up ramp (includes charging)", fontsize=8)
-    figure.tight_layout()
-    written.append(save(figure, out_dir / "datasheet_current.png", plt))
+    written.append(finish(figure, axis, "iq bench at tt, 10 us power-up ramp (includes charging)",
+                          out_dir / "datasheet_current.png", plt))
     return written
 
 
-def save(figure, path, plt):
+def finish(figure, axis, title, path, plt):
+    axis.set_title(title, fontsize=8)
+    figure.tight_layout()
     figure.savefig(path, dpi=80)
     plt.close(figure)
     return path

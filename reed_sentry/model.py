@@ -13,14 +13,12 @@ Run by signoff as a command bench, or by hand: python3 -m reed_sentry.model --co
 import argparse
 import json
 import math
-import os
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
 
-from reed_sentry import measure, ngspice
+from reed_sentry import measure, ngspice, trim
 from reed_sentry.corners import corner
 from reed_sentry.pwl import Wave
 from reed_sentry.waves import read_wrdata
@@ -216,10 +214,7 @@ echo "fit cmp_vref $&v_ref"
 MACRO_DECK = """reed-sentry threshold pass on transistors, TM high, then power-down
 .include {header}
 .include {netlist}
-.include {root}/spice/trim_sar.spice
-.include {root}/spice/reed_sentry.spice
-.include {root}/benches/macro_fixture.spi
-.model trim_sar_cosim d_cosim(simulation="{root}/build/cosim/trim_sar_cosim.so")
+{macro}
 
 vavdd avdd 0 {avdd}
 vdvdd dvdd 0 pwl(0 0 1u {{dvdd}})
@@ -424,7 +419,7 @@ def fit_blocks(folder, header, netlist, settings):
     return params, residual
 
 
-def macro_plan(vdd):
+def macro_plan(vdd, dvdd):
     """AVDD33 and PD of the transistor run: settle, the TM-high pass, then power-down."""
     avdd = Wave(0.0)
     avdd.to(vdd, 10e-6)
@@ -434,7 +429,7 @@ def macro_plan(vdd):
     avdd.to(vdd, 1e-6)
     pd = Wave(0.0)
     pd.hold_until(avdd.end + 1e-6)
-    pd.step(1.0)
+    pd.step(dvdd)
     avdd.hold_until(pd.end + 35e-6)
     windows["down"] = (pd.end + 25e-6, pd.end + 35e-6)
     return avdd, pd, windows
@@ -442,11 +437,9 @@ def macro_plan(vdd):
 
 def run_macro(folder, header, netlist, settings, code):
     dvdd = settings["dvdd"]
-    avdd, pd, windows = macro_plan(settings["vdd"])
-    pd_levels = Wave(0.0)
-    pd_levels.points = [(time, level * dvdd) for time, level in pd.points]
+    avdd, pd, windows = macro_plan(settings["vdd"], dvdd)
     run_deck(folder, "macro", MACRO_DECK.format(
-        header=header, netlist=netlist, root=ROOT, avdd=avdd.spice(), pd=pd_levels.spice(),
+        header=header, netlist=netlist, macro=ngspice.MACRO_INCLUDES, avdd=avdd.spice(), pd=pd.spice(),
         trim=trim_sources(code, "{dvdd}"), stop=f"{avdd.end:.9g}", max_step=f"{MAX_STEP:.3g}"))
     waves = read_wrdata(folder / "macro.txt")
     if float(np.interp(windows["active"][1], waves["time"], waves["v(rstn)"])) < 0.5 * dvdd:
@@ -466,13 +459,13 @@ def model_card(params):
     return " ".join(f"{name}={value:.8g}" for name, value in sorted(params.items()))
 
 
-def run_model(folder, name, params, settings, code, temp, avdd, tm, stop):
+def run_model(folder, name, params, settings, code, temp, avdd, tm, stop, max_step=MAX_STEP):
     dvdd = settings["dvdd"]
     tm_wave = f"pwl(0 0 1u {dvdd})" if tm else "0"
     run_deck(folder, name, MODEL_DECK.format(
         title=name, params=model_card(params), avdd=avdd.spice(), dvdd=dvdd, pd="0", tm=tm_wave,
         trim=trim_sources(code, dvdd), osdi=OSDI, temp=temp, stop=f"{stop:.9g}",
-        max_step=f"{MAX_STEP:.3g}", name=name))
+        max_step=f"{max_step:.3g}", name=name))
     return read_wrdata(folder / f"{name}.txt")
 
 
@@ -533,7 +526,6 @@ def fit_only(folder, header, netlist, settings):
 
 
 def hand_setup(corner_name, folder):
-    from reed_sentry import trim
     return trim.hand_setup(corner_name, None, folder)
 
 
@@ -545,14 +537,7 @@ def main(argv=None):
         raise SystemExit(f"no {OSDI}: run make model")
 
     if args.corner is None:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                     "SIGNOFF_DVDD", "SIGNOFF_TEMP"):
-            if name not in os.environ:
-                raise SystemExit(f"{name} is not set: run under signoff, or give --corner")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        settings = {"vdd": float(os.environ["SIGNOFF_VDD"]), "dvdd": float(os.environ["SIGNOFF_DVDD"]),
-                    "temp": float(os.environ["SIGNOFF_TEMP"])}
+        folder, header, netlist, settings = ngspice.signoff_settings("--corner")
     else:
         folder = ROOT / "build" / "model" / args.corner
         folder.mkdir(parents=True, exist_ok=True)

@@ -21,10 +21,7 @@ INSTANCE = "xf.xdut.xbg"
 DECK = """reed-sentry cold start with the bandgap amplifier's offset forced both ways
 .include {header}
 .include {netlist}
-.include {root}/spice/trim_sar.spice
-.include {root}/spice/reed_sentry.spice
-.include {root}/benches/macro_fixture.spi
-.model trim_sar_cosim d_cosim(simulation="{root}/build/cosim/trim_sar_cosim.so")
+{macro}
 
 * DVDD12 up first, AVDD33 ramps from 0 V in 10 us with PD low
 vavdd avdd 0 pwl(0 0 2u 0 12u {{vdd}})
@@ -110,7 +107,7 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     names = input_devices(netlist_text(netlist))
     deck = folder / "offset_start.sp"
-    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
+    deck.write_text(DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, macro=ngspice.MACRO_INCLUDES,
                                 plus=alters(names, OFFSET), minus=alters(names, -OFFSET)))
     ngspice.run(deck, "offset_start.log")
     print(f"offset_devices = {len(names)}")

@@ -50,7 +50,7 @@ def ramp_run(folder, params, settings, code, rate):
     avdd.hold_until(avdd.end + HOLD)
     duration = (RAMP_TOP - RAMP_BOTTOM) / rate
     step = min(max(duration / POINTS_PER_RAMP, 10e-9), 50e-6)
-    waves = run_model(folder, f"ramp_{rate:g}", params, settings, code, 27, avdd, step)
+    waves = model.run_model(folder, f"ramp_{rate:g}", params, settings, code, 27, avdd, False, avdd.end, step)
     fall_level, rise_level = model.pin_threshold(waves, (fall, rise), settings["dvdd"])
     return {"rate": rate, "fall": fall_level, "rise": rise_level, "waves": waves, "windows": (fall, rise)}
 
@@ -68,15 +68,6 @@ def delays(run, static_fall, static_rise, dvdd):
     if crossed_fall is None or crossed_rise is None:
         raise ValueError(f"the {run['rate']:g} V/s ramp does not cross the quasi-static trips")
     return fall_at - crossed_fall, rise_at - crossed_rise
-
-
-def run_model(folder, name, params, settings, code, temp, avdd, step):
-    saved = model.MAX_STEP
-    model.MAX_STEP = step
-    try:
-        return model.run_model(folder, name, params, settings, code, temp, avdd, False, avdd.end)
-    finally:
-        model.MAX_STEP = saved
 
 
 def code_threshold(folder, params, settings, code, temp):
@@ -178,7 +169,7 @@ def main(argv=None):
     plot(ramp_rows, code_rows, plots / "ramps.png", args.corner)
     print(f"model parameters fitted at {args.corner}, search code {code}")
     for path in (out / "ramp_rates.csv", out / "trim_codes.csv", plots / "ramps.png"):
-        print(f"wrote {path.relative_to(ROOT)}")
+        print(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
 
 
 if __name__ == "__main__":

@@ -198,10 +198,7 @@ def level_text(level, dvdd):
 DECK = """reed-sentry production trim
 .include {header}
 .include {netlist}
-.include {root}/spice/trim_sar.spice
-.include {root}/spice/reed_sentry.spice
-.include {root}/benches/macro_fixture.spi
-.model trim_sar_cosim d_cosim(simulation="{root}/build/cosim/trim_sar_cosim.so")
+{macro}
 
 .param {params}
 
@@ -274,7 +271,7 @@ def write_deck(folder, header_path, netlist_path, settings):
             block += [f"meas tran tc{bit} find v(tc{bit}) at={at:.9g}" for bit in CODE_BITS]
         blocks.append("\n".join(block))
 
-    text = DECK.format(header=header_path, netlist=netlist_path, root=ROOT,
+    text = DECK.format(header=header_path, netlist=netlist_path, macro=ngspice.MACRO_INCLUDES,
                        params="\n+ ".join(params), runs="\n".join(blocks), **lines)
     deck = folder / "trim.sp"
     deck.write_text(text)
@@ -373,14 +370,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     if args.corner is None:
-        for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-                     "SIGNOFF_DVDD", "SIGNOFF_TEMP"):
-            if name not in os.environ:
-                raise SystemExit(f"{name} is not set: run under signoff, or give --corner and --seed")
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header_path, netlist_path = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        settings = {"vdd": float(os.environ["SIGNOFF_VDD"]), "dvdd": float(os.environ["SIGNOFF_DVDD"]),
-                    "temp": float(os.environ["SIGNOFF_TEMP"])}
+        folder, header_path, netlist_path, settings = ngspice.signoff_settings("--corner and --seed")
     else:
         seed = 7 if args.seed is None else args.seed
         folder = ROOT / "build" / "trim" / f"{args.corner}_seed{seed}"

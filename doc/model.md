@@ -57,5 +57,6 @@ The model's own threshold and hysteresis have rows of their own.
 The comparator gain is fitted on the slow threshold pass. At 100 mV/us the
 model answers on BOD33 2.3 us after the rail crosses its threshold
 (doc/ramps/ramp_rates.csv, parameters from tt), where the detect bench on
-transistors gives 3.2 us to RSTn at tt. The model has no noise, no supply
+transistors (whole run of commit 2746fe5, drawn core extracted) gives 3.2 us
+to RSTn at tt. The model has no noise, no supply
 rejection and no DVDD12-side logic delays.

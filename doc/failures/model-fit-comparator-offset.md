@@ -20,3 +20,10 @@ VREF is read before the tap ramp starts, away from any flip. The offset is
 now -0.50 mV and the model sits 0.8 mV below the transistors at tt. The
 bandgap's own VBG moves by 0.11 mV between 3.3 and 2.9 V, so the fit keeps
 the corner's supply there.
+
+A second, smaller error came from the model itself. Its first comparator was a
+first-order lag behind a tanh step 0.5 mV wide at the tap; with TM low the tap
+select fed that step back and tripped it early, so the model's hysteresis read
+56.7 mV against about 60.5 mV on transistors (thresh bench). The decision is
+now an integrator of the overdrive with a 1 uV step, and the model gives
+59.7 to 61.6 mV over the corners.
