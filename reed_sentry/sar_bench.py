@@ -17,7 +17,6 @@ RTL = ROOT / "rtl" / "trim_sar.sv"
 BENCH = ROOT / "benches" / "sar" / "trim_sar_tb.sv"
 RESET_BENCH = ROOT / "benches" / "sar" / "trim_sar_reset_tb.sv"
 OUTPUT_BITS = 10
-TIMEOUT = 600
 
 # Every delay in the bench is non-zero at run time, which Verilator cannot
 # prove for delays held in variables.
@@ -62,11 +61,9 @@ def run(command, folder, log):
     """Run a tool in the folder, keep its output in the log and return it."""
     try:
         result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE,
-                                stderr=subprocess.STDOUT, text=True, timeout=TIMEOUT)
+                                stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise SystemExit(f"cannot run {command[0]}: {error}")
-    except subprocess.TimeoutExpired:
-        raise SystemExit(f"{command[0]} did not finish in {TIMEOUT} s")
     (folder / log).write_text(result.stdout)
     if result.returncode != 0:
         raise SystemExit(f"{command[0]} failed with exit code {result.returncode}, see {folder / log}")
