@@ -35,6 +35,11 @@ rbot tap 0 1meg
 xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
 xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 
+* The larger input pair and the long mirror leave the operating point search
+* at the zero-current state (gmin and source stepping fail), so it starts with
+* VBG up and the start-up pull-down off.
+.nodeset v(vbg)=1.05 v(xbg.start)=0
+
 .control
 set num_threads=1
 op
