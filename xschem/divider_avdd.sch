@@ -15,7 +15,9 @@ TAPR sits on 12 U, and 4 U in parallel (U/4) join it to TAPF. The ratio TAPR/TAP
 puts the rising threshold 2.08% (60.4 mV) above the falling one for any VREF.
 Upper section: N_U units and N_T trim units with N_U + N_T/7.91 = 12.25 (2.900/VREF - 1), N_T from 0 to 7.
 The bandgap puts VREF at 0.5229 V midway between codes 01111 and 10000 (tt), which gives 55.69,
-so N_U = 55 and N_T = 6 (2.901 V). Only the upper counts move with VREF.} -600 -820 0 0 0.2 0.2 {}
+so N_U = 55 and N_T = 6 (2.901 V). Only the upper counts move with VREF.
+The untrimmed threshold then sat at +0.18% (tt), +0.63% (slow_cold) and -0.25% (fast_hot),
+from VBG's corner shift, so N_T = 5 moves all three down by 0.19% and centres them.} -600 -820 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MDIS
 l=0.5u
 w=20u
@@ -29,7 +31,7 @@ C {lab_pin.sym} 20 -470 0 0 {name=l2 sig_type=std_logic lab=top}
 C {lab_pin.sym} -20 -500 0 0 {name=l3 sig_type=std_logic lab=PD33}
 C {lab_pin.sym} 20 -500 0 0 {name=l4 sig_type=std_logic lab=AVDD33}
 T {disconnect, off in PD: 20u/0.5u is 0.7 kOhm at 1.5 V slow_cold, 0.02% of the string} 120 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RT[5:0]
+C {sg13g2_pr/rhigh.sym} 20 -400 0 0 {name=RT[4:0]
 w=2u
 l=9u
 model=rhigh
@@ -38,9 +40,9 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 20 -430 0 0 {name=l5 sig_type=std_logic lab=top,trim[4:0]}
-C {lab_pin.sym} 20 -370 0 0 {name=l6 sig_type=std_logic lab=trim[4:0],upper_end}
-T {6 trim units T, set from VREF} 140 -420 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 -430 0 0 {name=l5 sig_type=std_logic lab=top,trim[3:0]}
+C {lab_pin.sym} 20 -370 0 0 {name=l6 sig_type=std_logic lab=trim[3:0],upper_end}
+T {5 trim units T, set from VREF and the corners} 140 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 20 -300 0 0 {name=RU[54:0]
 w=2u
 l=72u
