@@ -21,7 +21,7 @@ LVS_NETLISTS := $(patsubst %,build/lvs/%.spice,$(DRAWN))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all setup crossed layout-plots netlists cosim model check-env check-corner block sim trim signoff test datasheet \
+.PHONY: all setup spread crossed layout-plots netlists cosim model check-env check-corner block sim trim signoff test datasheet \
 	ramps layout lvs pex clean
 
 all: setup netlists cosim layout model
@@ -76,6 +76,10 @@ build/model/reed_sentry.osdi: model/reed_sentry.va
 # design bench of one block: make block DECK=benches/blocks/bandgap_temp.sp CORNER=tt
 block: setup netlists check-corner
 	$(PYTHON) -m reed_sentry.blocksim $(DECK) --corner $(CORNER)
+
+# untrimmed spread of the bandgap, term by term, and its offset gain: make spread CORNER=tt
+spread: setup netlists check-corner
+	$(PYTHON) -m reed_sentry.bandgap_spread --corner $(CORNER)
 
 # every design bench once at the crossed corners, outside sign-off: make -j8 crossed
 BLOCK_DECKS := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
