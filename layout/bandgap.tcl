@@ -73,7 +73,7 @@ set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set cell_pd   [device sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
 set cell_r    [device rppd w 0.5 l 53 bar 0]
 set cell_rp   [device rppd w 0.5 l 53.6 bar 0]
-set cell_cap  [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
+set cell_cap  [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
 
 cellname create bandgap
 load bandgap
@@ -588,14 +588,14 @@ via via3 $x_vbg_link $y_top_vbg
 # Miller capacitor over the NMOS block, top plate on AMP
 # ---------------------------------------------------------------------------
 
-set xc 50.0
+set xc 42.0
 set yc 79.0
 place $cell_cap $xc $yc
-rect metal5 [expr {$xc + 4.0}] [expr {$yc - 0.4}] [expr {$x_vbg_link + 0.4}] [expr {$yc + 0.4}]
+rect metal5 [expr {$xc + 7.0}] [expr {$yc - 0.4}] [expr {$x_vbg_link + 0.4}] [expr {$yc + 0.4}]
 via via4 $x_vbg_link $yc
 set y_amp_land 76.1
-rect metal6 [expr {$xc - 3.5}] [expr {$yc - 3.5}] [expr {$xc + 3.5}] [expr {$yc + 3.5}]
-rect metal6 [expr {$xc + 3.0}] [expr {$y_amp_land - 1.0}] [expr {$x_amp_link + 1.0}] [expr {$y_amp_land + 1.0}]
+rect metal6 [expr {$xc - 7.0}] [expr {$yc - 7.0}] [expr {$xc + 7.0}] [expr {$yc + 7.0}]
+rect metal6 [expr {$xc + 6.5}] [expr {$y_amp_land - 1.0}] [expr {$x_amp_link + 1.0}] [expr {$y_amp_land + 1.0}]
 rect metal5 [expr {$x_amp_link - 0.5}] [expr {$y_amp_land - 0.5}] [expr {$x_amp_link + 0.5}] [expr {$y_amp_land + 0.5}]
 via via5 $x_amp_link $y_amp_land 0.31
 via via4 $x_amp_link $y_amp_land

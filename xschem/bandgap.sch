@@ -108,13 +108,13 @@ C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {class-A sink, two mirror units: it sinks the 0.93 uA that Mload leaves with AMP at the xd level, so no systematic offset} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
-w=7u
-l=7u
+w=14u
+l=14u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 350 -210 0 0 {name=l29 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 350 -150 0 0 {name=l30 sig_type=std_logic lab=VBG}
-T {Miller compensation} 370 -190 0 0 0.2 0.2 {}
+T {Miller compensation, 14u x 14u: the pair's 400 um2 gates put a pole near 1.2 MHz on nb, so the loop crosses near 0.5 MHz} 370 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1A0
 w=0.5u
 l=53u
