@@ -1,9 +1,9 @@
 """Supply currents of the macro, with the leakage of trim_sar's gate netlist in power-down.
 
 The macro runs trim_sar through d_cosim, which has no leakage, so the gate
-netlist from yosys is simulated on the kit's cells in a deck of its own and its
-power-down current is added. In one deck with the macro it cost four times as
-much and stalled under KLU.
+netlist from yosys is simulated on the kit's cells in a deck of its own, behind
+its header and with its output clamps, and its power-down current is added. In
+one deck with the macro it cost four times as much and stalled under KLU.
 
 Run by signoff as a command bench.
 """
@@ -15,6 +15,7 @@ from reed_sentry import ngspice, post
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "build" / "netlist" / "trim_sar_cells.spice"
+SLEEP_CELLS = [ROOT / "build" / "netlist" / f"{name}.spice" for name in ("logic_header", "output_clamp")]
 
 
 def deck_text(body, includes):
@@ -27,8 +28,9 @@ def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
         if name not in os.environ:
             raise SystemExit(f"{name} is not set: run under signoff")
-    if not CELLS.exists():
-        raise SystemExit(f"no {CELLS}: run make netlists")
+    for path in [CELLS] + SLEEP_CELLS:
+        if not path.exists():
+            raise SystemExit(f"no {path}: run make netlists")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     stdcells = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
@@ -37,7 +39,7 @@ def main():
     macro.write_text(deck_text((ROOT / "benches" / "iq.sp").read_text(), [header, netlist]))
     ngspice.run(macro, "iq.log")
     cells = folder / "sar_cells.sp"
-    cells.write_text(deck_text((ROOT / "benches" / "iq_sar_cells.sp").read_text(), [header, stdcells, CELLS]))
+    cells.write_text(deck_text((ROOT / "benches" / "iq_sar_cells.sp").read_text(), [header, stdcells, CELLS] + SLEEP_CELLS))
     ngspice.run(cells, "sar_cells.log")
     post.iq(folder)
 

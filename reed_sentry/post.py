@@ -163,6 +163,19 @@ def thresh(folder):
     print(f"hyst12_mv = {hyst12 * 1e3:.2f}")
 
 
+def sar_cells_asleep(cells, dvdd):
+    """The gate netlist's deck at its end: header open, rail below a third of
+    DVDD12 and every watched output at 0 V."""
+    end = cells["time"][-1]
+
+    def final(name):
+        return value_at(cells["time"], pick(cells, name), end)
+
+    if final("sleep") < 0.9 * dvdd or final("dvdd_sw") > dvdd / 3:
+        return False
+    return all(final(name) < 0.1 * dvdd for name in ("code4", "code0", "tcode4", "tcode0"))
+
+
 def iq(folder):
     waves = read_wrdata(folder / "iq.txt")
     time = waves["time"]
@@ -179,10 +192,9 @@ def iq(folder):
     absent = drawn("i(vavdd)", 105e-6, 125e-6)
     # trim_sar's gate netlist in power-down, from its own deck (iq_sar_cells.sp)
     cells = read_wrdata(folder / "sar_cells.txt")
-    half = 0.5 * dvdd
-    if value_at(cells["time"], pick(cells, "code4"), cells["time"][-1]) < half or \
-            value_at(cells["time"], pick(cells, "tcode4"), cells["time"][-1]) > half:
-        raise SystemExit("trim_sar's gate netlist is not in its power-down state (CODE 10000, TCODE 00000)")
+    if not sar_cells_asleep(cells, dvdd):
+        raise SystemExit("trim_sar's gate netlist is not in its power-down state "
+                         "(SLEEP high, DVDD_SW off, CODE and TCODE 00000)")
     sar_cells = measure.average_current(cells["time"], pick(cells, "i(vdsar)"), 15e-6, 20e-6)
     down = drawn("i(vavdd)", 165e-6, 185e-6) + drawn("i(vdvdd)", 165e-6, 185e-6) + sar_cells
     print(f"active_avdd33_ua = {active33 * 1e6:.4f}")

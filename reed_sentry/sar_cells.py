@@ -14,9 +14,10 @@ NAME = "trim_sar_cells"
 SUPPLY, GROUND = "DVDD12", "VSS"
 
 # subcircuit port, RTL port and bit
-PORTS = [("TCLK", "tclk", 0), ("TM", "tm", 0), ("PD", "pd", 0)]
+PORTS = [("TCLK", "tclk", 0), ("TM", "tm", 0), ("PD", "pd", 0), ("SW_READY", "sw_ready", 0)]
 PORTS += [(f"TRIM{bit}", "trim", bit) for bit in range(4, -1, -1)]
 PORTS += [("BOD33", "bod33", 0)]
+INPUTS = len(PORTS)
 PORTS += [(f"CODE{bit}", "code", bit) for bit in range(4, -1, -1)]
 PORTS += [(f"TCODE{bit}", "tcode", bit) for bit in range(4, -1, -1)]
 
@@ -70,8 +71,8 @@ def subcircuit(netlist, order):
         return names.setdefault(net, f"n{net}")
 
     lines = ["* Generated from rtl/trim_sar.sv by yosys (flow/synth_cells.tcl) and reed_sentry/sar_cells.py, do not edit",
-             f".subckt {NAME} {SUPPLY} {GROUND} " + " ".join(port for port, _, _ in PORTS[:9]),
-             "+ " + " ".join(port for port, _, _ in PORTS[9:])]
+             f".subckt {NAME} {SUPPLY} {GROUND} " + " ".join(port for port, _, _ in PORTS[:INPUTS]),
+             "+ " + " ".join(port for port, _, _ in PORTS[INPUTS:])]
     for index, cell in enumerate(module["cells"].values()):
         kind = cell["type"]
         if kind not in order:

@@ -5,12 +5,15 @@
 // and then decides one bit a TCLK edge from the MSB: a high BOD33 means the
 // threshold is still above the forced rail, so the bit under test is cleared.
 // TCODE shows the result from the eighth edge on and reads 00000 otherwise.
-// TM low or PD high resets the search at once.
+// TM low, PD high or SW_READY low resets the search at once. The logic runs
+// from a rail that is switched off in power-down, and SW_READY, from the
+// always-on side, rises only once that rail is back up.
 
 module trim_sar (
     input  logic       tclk,
     input  logic       tm,
     input  logic       pd,
+    input  logic       sw_ready,
     input  logic [4:0] trim,
     input  logic       bod33,
     output logic [4:0] code,
@@ -23,7 +26,7 @@ module trim_sar (
     logic [4:0] sar;
     logic       done;
 
-    assign search_reset_n = tm & ~pd;
+    assign search_reset_n = tm & ~pd & sw_ready;
 
     // reset release synchroniser
     always_ff @(posedge tclk or negedge search_reset_n) begin

@@ -37,13 +37,18 @@ xdgood33 AVDD33 DVDD12 VSS good33 good33_c level_down
 xdgood12 AVDD33 DVDD12 VSS good12 good12_c level_down
 xdready AVDD33 DVDD12 VSS ready ready_c level_down
 
+* core logic asleep in power-down: PD receiver, header of dvdd_sw, and
+* clamps that hold the code lines and TCODE at 0 V while dvdd_sw is off
+xhdr DVDD12 VSS PD pdn sleep dvdd_sw sw_ready logic_header
+xclc sleep VSS code4 code3 code2 code1 code0 output_clamp
+xclt sleep VSS TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 output_clamp
+
 * outputs, skewed so that they rest asserted below the thresholds of DVDD12
-xpdn pdn PD DVDD12 VSS sg13g2_inv_1
 xrst DVDD12 VSS good33_c good12_c ready_c pdn RSTn reset_driver
 xbod33 DVDD12 VSS good33_c pdn BOD33 flag_driver
 xbod12 DVDD12 VSS good12_c pdn BOD12 flag_driver
 
-* trim search
-xsar DVDD12 VSS TCLK TM PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
+* trim search, on the switched rail
+xsar dvdd_sw VSS TCLK TM PD sw_ready TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
 + code4 code3 code2 code1 code0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 trim_sar
 .ends

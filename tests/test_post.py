@@ -117,11 +117,12 @@ def iq_waves(active, absent, down):
             "i(vdvdd)": np.where(time < 75e-6, -1e-6, 0.0)}
 
 
-def sar_cell_waves(current, code4=DVDD, tcode4=0.0):
+def sar_cell_waves(current, code4=0.0, tcode4=0.0, sleep=DVDD, rail=0.05):
     # the gate netlist draws more while its supply settles, outside the window
     time = np.linspace(0, 20e-6, 2001)
     return {"time": time, "v(dvdd)": np.full(time.size, DVDD),
             "i(vdsar)": np.where(time < 10e-6, -10 * current, -current),
+            "v(sleep)": np.full(time.size, sleep), "v(dvdd_sw)": np.full(time.size, rail),
             "v(code4)": np.full(time.size, code4), "v(code0)": np.zeros(time.size),
             "v(tcode4)": np.full(time.size, tcode4), "v(tcode0)": np.zeros(time.size)}
 
@@ -171,11 +172,23 @@ def test_iq_without_the_gate_netlist_run_fails(tmp_path, monkeypatch):
         post.main(["iq"])
 
 
-def test_iq_with_the_gate_netlist_out_of_power_down_fails(tmp_path, monkeypatch):
-    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), sar_cell_waves(8.5e-9, tcode4=DVDD))
+@pytest.mark.parametrize("state", [{"tcode4": DVDD}, {"code4": DVDD}, {"sleep": 0.0}, {"rail": DVDD},
+                                   {"sleep": 0.0, "rail": DVDD}])
+def test_iq_with_the_gate_netlist_out_of_power_down_fails(tmp_path, monkeypatch, state):
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), sar_cell_waves(8.5e-9, **state))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
     with pytest.raises(SystemExit, match="power-down state"):
+        post.main(["iq"])
+
+
+def test_iq_without_the_rail_vector_fails(tmp_path, monkeypatch):
+    cells = sar_cell_waves(8.5e-9)
+    del cells["v(dvdd_sw)"]
+    write_iq(tmp_path, iq_waves(9e-6, 40e-9, 3e-9), cells)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DVDD", str(DVDD))
+    with pytest.raises(SystemExit, match="dvdd_sw"):
         post.main(["iq"])
 
 

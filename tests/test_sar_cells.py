@@ -8,7 +8,7 @@ KIT = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_tiehi": ["L_HI", "VDD",
 
 def netlist(code0=11, tcode0=16):
     """trim_sar with TCODE0 from a flop whose D is tied high and CODE0 from an inverter of TRIM0."""
-    ports = {"tclk": [2], "tm": [3], "pd": [4], "trim": [5, 6, 7, 8, 9], "bod33": [10],
+    ports = {"tclk": [2], "tm": [3], "pd": [4], "sw_ready": [21], "trim": [5, 6, 7, 8, 9], "bod33": [10],
              "code": [code0, 12, 13, 14, 15], "tcode": [tcode0, 17, 18, 19, 20]}
     cells = {
         "$abc$1": {"type": "sg13g2_inv_1", "connections": {"A": [5], "Y": [11]}},
@@ -24,6 +24,8 @@ def test_cells_take_the_kit_port_order():
     lines = sar_cells.subcircuit(netlist(), KIT).splitlines()
     assert lines[0].startswith("* Generated")
     assert lines[1].split()[:5] == [".subckt", "trim_sar_cells", "DVDD12", "VSS", "TCLK"]
+    assert lines[1].split()[-1] == "BOD33"
+    assert lines[2].split()[:2] == ["+", "CODE4"]
     assert lines[2].split()[-1] == "TCODE0"
     assert lines[3] == "x0 CODE0 TRIM0 DVDD12 VSS sg13g2_inv_1"
     assert lines[4] == "x1 sync_0 DVDD12 VSS sg13g2_tiehi"

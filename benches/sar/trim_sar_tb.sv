@@ -20,6 +20,7 @@ module trim_sar_tb;
     logic       tclk = 1'b0;
     logic       tm = 1'b0;
     logic       pd = 1'b0;
+    logic       sw_ready = 1'b1;
     logic [4:0] trim = 5'b00000;
     logic       bod33 = 1'b0;
     logic [4:0] code;
@@ -33,13 +34,14 @@ module trim_sar_tb;
     string   setting = "power-up";
 
     trim_sar dut (
-        .tclk (tclk),
-        .tm   (tm),
-        .pd   (pd),
-        .trim (trim),
-        .bod33(bod33),
-        .code (code),
-        .tcode(tcode)
+        .tclk    (tclk),
+        .tm      (tm),
+        .pd      (pd),
+        .sw_ready(sw_ready),
+        .trim    (trim),
+        .bod33   (bod33),
+        .code    (code),
+        .tcode   (tcode)
     );
 
     always #(period / 2.0) tclk = ~tclk;
@@ -123,9 +125,24 @@ module trim_sar_tb;
         drop_tm();
     endtask
 
-    // A reset pulse on PD (or TM low) that starts after edge pulse_edge, holds
-    // for held_edges edges and is followed by a whole search.
-    task automatic interrupted_search(int phase, int pulse_edge, int held_edges, bit on_tm);
+    // kinds of reset pulse
+    localparam int SHORT_PD = 0;
+    localparam int LONG_PD = 1;
+    localparam int TM_LOW = 2;
+    localparam int RAIL_DOWN = 3;
+    localparam int KINDS = 4;
+
+    task automatic hold_reset(int kind, bit held);
+        case (kind)
+            TM_LOW:    tm = ~held;
+            RAIL_DOWN: sw_ready = ~held;
+            default:   pd = held;
+        endcase
+    endtask
+
+    // A reset pulse on PD, TM or SW_READY that starts after edge pulse_edge,
+    // holds for held_edges edges and is followed by a whole search.
+    task automatic interrupted_search(int phase, int pulse_edge, int held_edges, int kind);
         raise_tm(phase);
         for (int edge_count = 1; edge_count <= pulse_edge; edge_count++) begin
             next_edge();
@@ -133,8 +150,7 @@ module trim_sar_tb;
         end
 
         #(period * 0.3);
-        if (on_tm) tm = 1'b0;
-        else pd = 1'b1;
+        hold_reset(kind, 1'b1);
         #(1.0);
         check_idle();
         repeat (held_edges) begin
@@ -143,8 +159,7 @@ module trim_sar_tb;
         end
         #(period * 0.2);
         check_idle();
-        if (on_tm) tm = 1'b1;
-        else pd = 1'b0;
+        hold_reset(kind, 1'b0);
         #(1.0);
         check_idle();
 
@@ -187,16 +202,19 @@ module trim_sar_tb;
                     end
                 end
 
-                // a short PD pulse between edges, a long one across two edges, and TM low
+                // a short PD pulse between edges, a long one across two edges,
+                // TM low, and SW_READY low across an edge
                 latency = LATENCIES[3];
                 for (int pulse_edge = 3; pulse_edge <= 9; pulse_edge++) begin
-                    for (int kind = 0; kind < 3; kind++) begin
+                    for (int kind = 0; kind < KINDS; kind++) begin
                         set_die(target_code, (pulse_edge + kind) % 3);
                         setting = $sformatf("target %0d, period %0.0f us, latency %0.1f us, %s after edge %0d",
                                             target_code, period / 1000.0, latency / 1000.0,
-                                            (kind == 0) ? "short PD pulse" : (kind == 1) ? "long PD pulse" : "TM low",
+                                            (kind == SHORT_PD) ? "short PD pulse" : (kind == LONG_PD) ? "long PD pulse" :
+                                            (kind == TM_LOW) ? "TM low" : "SW_READY low",
                                             pulse_edge);
-                        interrupted_search((pulse_edge * 5 + kind) % PHASES, pulse_edge, (kind == 1) ? 2 : 0, kind == 2);
+                        interrupted_search((pulse_edge * 5 + kind) % PHASES, pulse_edge,
+                                           (kind == LONG_PD || kind == RAIL_DOWN) ? 2 : 0, kind);
                     end
                 end
             end
