@@ -1,4 +1,8 @@
-"""Self-checking Verilator bench and Icarus reset test of trim_sar.
+"""Self-checking Verilator bench and Icarus reset tests of trim_sar.
+
+The failures figure counts the failed checks of both benches. The reset tests
+include wakes from a switched-off rail with every flop unknown, whose searches
+must match a clean one.
 
 Both are built and run in $SIGNOFF_DIR, or in build/sar_bench/ by hand, and
 their logs stay there. A tool that fails or a log without its result line
@@ -41,7 +45,7 @@ def result_line(text, name):
 
 
 def bench_failures(text):
-    """Failed checks of the Verilator bench, which must match its FAIL lines."""
+    """Failed checks of a bench log, which must match its FAIL lines."""
     count = result_line(text, "failures")
     listed = sum(line.startswith("FAIL") for line in text.splitlines())
     if listed != count:
@@ -92,6 +96,7 @@ def main():
         folder, "iverilog.log")
     reset_log = run(["vvp", "-n", "trim_sar_reset_tb.vvp"], folder, "trim_sar_reset_tb.log")
     unknown = read(unknown_outputs, reset_log, "trim_sar_reset_tb.log")
+    failures += read(bench_failures, reset_log, "trim_sar_reset_tb.log")
 
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")

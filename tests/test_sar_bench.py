@@ -10,8 +10,10 @@ failures = 3
 - Verilator: $finish at 5s; walltime 0.185 s; speed 25.170 s/s
 """
 
-RESET_LOG = """unknown_outputs = 2
-/work/main/benches/sar/trim_sar_reset_tb.sv:64: $finish called at 160000000 (1ps)
+RESET_LOG = """FAIL 880.000 us: tcode = xxxxx after wake 3, 01101 after a clean search
+unknown_outputs = 2
+failures = 1
+/work/main/benches/sar/trim_sar_reset_tb.sv:153: $finish called at 880000000 (1ps)
 """
 
 
@@ -53,7 +55,7 @@ def test_a_reset_log_without_its_result_fails():
     with pytest.raises(ValueError):
         sar_bench.unknown_outputs("")
     with pytest.raises(ValueError):
-        sar_bench.unknown_outputs(RESET_LOG.splitlines()[1])
+        sar_bench.unknown_outputs(RESET_LOG.replace("unknown_outputs = 2\n", ""))
     with pytest.raises(ValueError):
         sar_bench.unknown_outputs(RESET_LOG + RESET_LOG)
 
@@ -72,3 +74,11 @@ def test_a_tool_that_fails_stops_the_bench(tmp_path):
     with pytest.raises(SystemExit):
         sar_bench.run(["no-such-tool-for-sar-bench"], tmp_path, "missing.log")
     assert sar_bench.run(["echo", "failures = 0"], tmp_path, "echo.log") == "failures = 0\n"
+
+
+def test_the_reset_log_gives_its_wake_failures():
+    assert sar_bench.bench_failures(RESET_LOG) == 1
+    with pytest.raises(ValueError):
+        sar_bench.bench_failures(RESET_LOG.replace("failures = 1", "failures = 0"))
+    with pytest.raises(ValueError):
+        sar_bench.bench_failures(RESET_LOG.replace("failures = 1\n", ""))
