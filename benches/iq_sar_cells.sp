@@ -1,8 +1,9 @@
 trim_sar gate netlist behind its header: DVDD12 leakage in power-down
 * The supply and the high inputs ramp up together from 0 V, so the transient
 * starts from a plain all-zero point and the header never closes. The header
-* cell and its PD receiver are counted here as well as in the macro's deck,
-* which adds a few pA at fast_hot.
+* is counted here and again in the macro's deck, where it feeds the kit
+* buffers. Each copy passes the off current of the one header in silicon,
+* about 0.2 nA at fast_hot, so the sum is high by that much.
 vdsar dvdd 0 pwl(0 0 1u {dvdd})
 vpd pd 0 pwl(0 0 1u {dvdd})
 vbod33 bod33 0 pwl(0 0 1u {dvdd})

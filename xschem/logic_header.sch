@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 760 -430 0 0 {name=l17 sig_type=std_logic lab=DVDD12}
 C {devices/lab_pin.sym} 720 -400 0 0 {name=l18 sig_type=std_logic lab=SLEEP}
 C {devices/lab_pin.sym} 760 -370 0 0 {name=l19 sig_type=std_logic lab=DVDD_SW}
 C {devices/lab_pin.sym} 760 -400 0 0 {name=l20 sig_type=std_logic lab=DVDD12}
-T {header, 20u/0.45u in four fingers. A search droops DVDD_SW by 29 mV at slow_cold and 69 mV at fast_hot, and it leaks 0.19 nA off at fast_hot} 780 -360 0 0 0.2 0.2 {}
+T {header, 20u/0.45u in four fingers. The kit buffers of a search droop DVDD_SW by 29 mV at slow_cold and 69 mV at fast_hot, and it leaks 0.19 nA off at fast_hot} 780 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 -150 0 0 {name=C1
 w=20u
 l=20u
