@@ -75,9 +75,13 @@ vadready AVDD33 a_dready 0
 vddready DVDD12 d_dready 0
 xdready a_dready d_dready VSS ready ready_c level_down
 
+* core logic asleep
+vdhdr DVDD12 d_hdr 0
+xhdr d_hdr VSS PD pdn sleep dvdd_sw sw_ready logic_header
+xclc sleep VSS code4 code3 code2 code1 code0 output_clamp
+xclt sleep VSS TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 output_clamp
+
 * outputs
-vdpdn DVDD12 d_pdn 0
-xpdn pdn PD d_pdn VSS sg13g2_inv_1
 vdrst DVDD12 d_rst 0
 xrst d_rst VSS good33_c good12_c ready_c pdn RSTn reset_driver
 vdbod33 DVDD12 d_bod33 0
@@ -85,9 +89,9 @@ xbod33 d_bod33 VSS good33_c pdn BOD33 flag_driver
 vdbod12 DVDD12 d_bod12 0
 xbod12 d_bod12 VSS good12_c pdn BOD12 flag_driver
 
-* trim search
-vdsar DVDD12 d_sar 0
-xsar d_sar VSS TCLK TM PD TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
+* trim search, on the switched rail
+vdsar dvdd_sw d_sar 0
+xsar d_sar VSS TCLK TM PD sw_ready TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
 + code4 code3 code2 code1 code0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 trim_sar
 .ends
 
@@ -130,10 +134,9 @@ xltc0 tcode0_load tcode0 dvdd12_load 0 sg13g2_inv_1
 .control
 set num_threads=1
 save all
-save @n.xdut.xsar.xbc4.xp0.nsg13_lv_pmos[ids] @n.xdut.xsar.xbc4.xn0.nsg13_lv_nmos[ids]
-save @n.xdut.xsar.xbc3.xp0.nsg13_lv_pmos[ids] @n.xdut.xsar.xbc3.xn0.nsg13_lv_nmos[ids]
-save @n.xdut.xsar.xbc3.xp1.nsg13_lv_pmos[ids] @n.xdut.xsar.xbc3.xn1.nsg13_lv_nmos[ids]
-save @n.xdut.xpdn.xp0.nsg13_lv_pmos[ids] @n.xdut.xrst.xmn5.nsg13_lv_nmos[ige]
+save @n.xdut.xhdr.xmp3.nsg13_hv_pmos[ids] @n.xdut.xrst.xmn5.nsg13_lv_nmos[ige]
+save @n.xdut.xrst.xmp5.nsg13_lv_pmos[ids] @n.xdut.xrst.xmn4.nsg13_lv_nmos[ids]
+save @n.xdut.xbod33.xmp1.nsg13_lv_pmos[ids] @n.xdut.xbod33.xmp2.nsg13_lv_pmos[ids]
 save @n.xdut.xbg.xmload.nsg13_hv_pmos[igidl] @n.xdut.xbg.xmload.nsg13_hv_pmos[ids]
 save @n.xdut.xdiv33.xmdis.nsg13_hv_pmos[igidl] @n.xdut.xdiv33.xmdis.nsg13_hv_pmos[ids]
 tran 0.1u 90u 0 50n
@@ -147,7 +150,7 @@ foreach name upd utm uc4 uc3 uc2 uc1 uc0 bias bg ladder div33 cmp33 cmp12 clamp 
   let i_early = early_a * 1e9
   echo "AVDD33  $name  $&i_na  $&i_early"
 end
-foreach name upd utm uc4 uc3 uc2 uc1 uc0 div12 dgood33 dgood12 dready pdn rst bod33 bod12 sar
+foreach name upd utm uc4 uc3 uc2 uc1 uc0 div12 dgood33 dgood12 dready hdr rst bod33 bod12 sar
   meas tran pd_d avg i(v.xdut.vd$name) from=80u to=90u
   meas tran early_d avg i(v.xdut.vd$name) from=70u to=72u
   let i_na = pd_d * 1e9
@@ -165,33 +168,33 @@ let tsum = ta + td
 echo "total AVDD33 $&ta DVDD12 $&td both $&tsum"
 
 * largest single devices at 89 us, currents in nA
-* The dac_bridge of trim_sar drives a high code to 1.08 V whatever DVDD12 is, so
-* at 1.32 V the input stage of the code4 buffer stays half on.
 echo "device  current  i_na  v_gate  v_source  v_drain"
-meas tran d1 find @n.xdut.xsar.xbc4.xp0.nsg13_lv_pmos[ids] at=89u
-meas tran g1 find v(xdut.xsar.c4_a) at=89u
-meas tran s1 find v(xdut.d_sar) at=89u
-meas tran n1 find v(xdut.xsar.xbc4.net1) at=89u
+meas tran d1 find @n.xdut.xhdr.xmp3.nsg13_hv_pmos[ids] at=89u
+meas tran g1 find v(xdut.sleep) at=89u
+meas tran s1 find v(xdut.d_hdr) at=89u
+meas tran n1 find v(xdut.dvdd_sw) at=89u
 let i_na = abs(d1) * 1e9
-echo "xsar.xbc4.xp0  ids  $&i_na  $&g1  $&s1  $&n1"
-meas tran d2 find @n.xdut.xsar.xbc4.xn0.nsg13_lv_nmos[ids] at=89u
+echo "xhdr.xmp3  ids  $&i_na  $&g1  $&s1  $&n1"
+meas tran d2 find @n.xdut.xrst.xmp5.nsg13_lv_pmos[ids] at=89u
+meas tran g2 find v(xdut.xrst.nand) at=89u
+meas tran s2 find v(xdut.d_rst) at=89u
+meas tran o2 find v(rstn) at=89u
 let i_na = abs(d2) * 1e9
-echo "xsar.xbc4.xn0  ids  $&i_na  $&g1  0  $&n1"
-meas tran d3 find @n.xdut.xsar.xbc3.xp0.nsg13_lv_pmos[ids] at=89u
-meas tran d4 find @n.xdut.xsar.xbc3.xp1.nsg13_lv_pmos[ids] at=89u
-meas tran g3 find v(xdut.xsar.c3_a) at=89u
-meas tran n3 find v(xdut.xsar.xbc3.net1) at=89u
-meas tran o3 find v(xdut.code3) at=89u
+echo "xrst.xmp5  ids  $&i_na  $&g2  $&s2  $&o2"
+meas tran d3 find @n.xdut.xrst.xmn4.nsg13_lv_nmos[ids] at=89u
+meas tran g3 find v(xdut.pdn) at=89u
+meas tran o3 find v(xdut.xrst.n3) at=89u
 let i_na = abs(d3) * 1e9
-echo "xsar.xbc3.xp0  ids  $&i_na  $&g3  $&s1  $&n3"
+echo "xrst.xmn4  ids  $&i_na  $&g3  0  $&o3"
+meas tran d4 find @n.xdut.xbod33.xmp1.nsg13_lv_pmos[ids] at=89u
+meas tran d5 find @n.xdut.xbod33.xmp2.nsg13_lv_pmos[ids] at=89u
+meas tran g4 find v(xdut.good33_c) at=89u
+meas tran s4 find v(xdut.d_bod33) at=89u
+meas tran o4 find v(bod33) at=89u
 let i_na = abs(d4) * 1e9
-echo "xsar.xbc3.xp1  ids  $&i_na  $&n3  $&s1  $&o3"
-meas tran d5 find @n.xdut.xpdn.xp0.nsg13_lv_pmos[ids] at=89u
-meas tran g5 find v(pd_pin) at=89u
-meas tran s5 find v(xdut.d_pdn) at=89u
-meas tran o5 find v(xdut.pdn) at=89u
+echo "xbod33.xmp1  ids  $&i_na  $&g4  $&s4  $&o4"
 let i_na = abs(d5) * 1e9
-echo "xpdn.xp0  ids  $&i_na  $&g5  $&s5  $&o5"
+echo "xbod33.xmp2  ids  $&i_na  $&g3  $&s4  $&o4"
 meas tran d6 find @n.xdut.xrst.xmn5.nsg13_lv_nmos[ige] at=89u
 meas tran g6 find v(xdut.xrst.nand) at=89u
 meas tran o6 find v(rstn) at=89u
