@@ -292,6 +292,27 @@ with the run that covers each.
      - The pass starts at 2.99 V and falls to 2.81 V, so the whole
        2.857 to 2.943 V window and the lag lie inside it.
      - trim bench, every trim row, at every corner and sample.
+   * - 28
+     - In power-down trim_sar's 60 thin-oxide cells and the kit buffers around
+       it drew 530 nA of the 545 nA at fast_hot, against the 30 nA goal.
+     - minor
+     - trim_sar and its buffers run from DVDD_SW behind a thick-oxide header
+       (logic_header) that opens while PD is high. output_clamp holds the code
+       lines and TCODE at 0 V from the header's own control, and PD is
+       received on thick oxide. The figure is 6.1 nA at fast_hot.
+     - iq bench, rows power_down and power_down_fast_hot, with the gate
+       netlist behind its header; benches/blocks/pd_leakage.sp by cell.
+   * - 29
+     - A switched-off rail leaves every flop of trim_sar in an unknown state.
+       If the reset were released as soon as PD fell with TM high, a search
+       could start from that state before the rail was up.
+     - serious
+     - SW_READY from the always-on side holds the flops in reset until about
+       1 us after PD falls (0.63 to 2.7 us over the corners), while the rail
+       is up within 12 ns.
+     - sar_bench, Icarus wakes with every flop and input unknown while the
+       rail is down, against a clean search (row logic_bench), and the
+       Verilator bench with SW_READY pulses; benches/blocks/logic_header_wake.sp.
 
 The Verilog-A model has rows of its own on its threshold and hysteresis
 (model_threshold and model_hysteresis), because a fault in a block moves the

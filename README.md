@@ -22,15 +22,19 @@ not move with temperature or process.
  bias ─► bandgap (npn13G2 8:64) ─ VBG ─► trim_ladder ◄─ code[4:0] ◄─ level_up ◄─ TM, code
  PD ─► level_up_pd ─ pd33 (asserted without DVDD12) ─► every AVDD33-side block, level_up resets
  power_on_clamp ─ POR ─► bias and bandgap held off, startup_hold ─ HOLD ─► taps and deglitch
- trim_sar (d_cosim, DVDD12 domain): TM ? search : TRIM ─► code[4:0], result ─► TCODE[4:0]
+ trim_sar (d_cosim, on DVDD_SW): TM ? search : TRIM ─► code[4:0], result ─► TCODE[4:0]
+ PD ─► logic_header ─ PDN ─► reset_driver, flag_driver; SLEEP ─► DVDD_SW header off, output_clamp
 ```
 
 Everything left of level_down runs on AVDD33 with sg13_hv devices. The leaf
 cells are xschem schematics in `xschem/`, the top level `spice/reed_sentry.spice`
-only wires them with a few kit logic cells, and `rtl/trim_sar.sv` is the trim
-search, run in ngspice through d_cosim and Verilator. Without DVDD12 the PD
-shifter rests in power-down and resets the other shifters, so the AVDD33 side
-draws leakage only. The output drivers are skewed toward their asserted level,
+only wires them, and `rtl/trim_sar.sv` is the trim search, run in ngspice
+through d_cosim with kit buffers and in Verilator. The trim search and its
+buffers run from DVDD_SW, a rail that logic_header switches off in power-down
+with a thick-oxide header, while output_clamp holds the code lines and TCODE
+at 0 V. SW_READY keeps the search in reset until about 1 us after the rail is
+back. Without DVDD12 the PD shifter rests in power-down and resets the other
+shifters, so the AVDD33 side draws leakage only. The output drivers are skewed toward their asserted level,
 so RSTn, BOD33 and BOD12 read asserted from DVDD12 = 0 V up.
 
 The drawn core is the bandgap with its npn13G2 array, the trim ladder and the
@@ -130,7 +134,9 @@ bandgap amplifier offset reaches VBG with a gain near 11 (offset_start), so
 the amplifier's mismatch is the likely cause; no attempt on it is recorded
 yet. The power-down current at fast_hot is 545 nA against 30 nA, of which
 426 nA is trim_sar's own gate netlist
-(doc/failures/power-down-leakage-fast-hot.md).
+(doc/failures/power-down-leakage-fast-hot.md). Since that run the trim search
+sleeps on its switched rail, and the iq bench gives 6.1 nA at fast_hot and
+0.46 nA at tt; the tables above change with the next whole run.
 
 The model rows compare the Verilog-A model with the same transistor netlists:
 the model's threshold sits 0.6 to 0.9 mV below the transistors' at the three

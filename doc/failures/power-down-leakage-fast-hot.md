@@ -52,3 +52,30 @@ against the 30 nA stretch goal, and at tt from 2.3 to 10.9 nA, well inside its
 100 nA. The same conclusion holds:
 the thin-oxide logic of the DVDD12 domain sets the fast_hot figure, and only
 switching that domain off in power-down would reach 30 nA.
+
+## Switched rail
+
+The DVDD12 logic now sleeps. trim_sar and its 20 kit buffers run from
+DVDD_SW, behind the thick-oxide header of logic_header, which also receives PD
+on thick oxide in place of the kit inverter. output_clamp holds the code lines
+and TCODE at 0 V while the rail is off. The iq bench gives 6.11 nA at fast_hot
+and 0.46 nA at tt, of which the gate netlist behind its header is 0.23 nA and
+0.003 nA. benches/blocks/pd_leakage.sp splits the fast_hot figure as follows.
+
+| Supply | Cell | fast_hot |
+|---|---|---|
+| DVDD12 | reset_driver | 1.52 nA |
+| DVDD12 | flag_driver, two | 1.37 nA |
+| DVDD12 | level_down, three | 0.88 nA |
+| DVDD12 | logic_header | 0.23 nA |
+| DVDD12 | trim_sar wrapper behind the header | 0.19 nA |
+| DVDD12 | level_up_pd, six level_up, divider_dvdd | 0.13 nA |
+| AVDD33 | every AVDD33 cell | 2.37 nA |
+
+The largest path left is the gate current of reset_driver's thin-oxide output
+NMOS (MN5, 3u/0.13u), 1.04 nA with its gate at 1.32 V. We kept it: on thick
+oxide it would hold RSTn low less firmly while DVDD12 rises from 0 V, which
+the lowrail bench checks, and the whole figure is a fifth of the goal. Most
+of a flag_driver's current (0.56 of 0.76 nA for BOD33) flows through its
+pull-ups into the flag and leaves through the thin-oxide gates that the flag
+drives, the bench's load inverter among them.
