@@ -292,27 +292,131 @@ with the run that covers each.
      - The pass starts at 2.99 V and falls to 2.81 V, so the whole
        2.857 to 2.943 V window and the lag lie inside it.
      - trim bench, every trim row, at every corner and sample.
+
+The plan for the second release (every die well inside its trim range, the
+core-domain logic asleep, the whole macro drawn, standby sampling) was read
+once more against the specification and the built first release, and the
+first release itself was read as a design review reads it. Rows 28 to 38 are
+those cases. Where the part that fixes a case is not built yet, the row names
+the part; those parts are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 28
-     - In power-down trim_sar's 60 thin-oxide cells and the kit buffers around
-       it drew 530 nA of the 545 nA at fast_hot, against the 30 nA goal.
-     - minor
-     - trim_sar and its buffers run from DVDD_SW behind a thick-oxide header
-       (logic_header) that opens while PD is high. output_clamp holds the code
-       lines and TCODE at 0 V from the header's own control, and PD is
-       received on thick oxide. The figure is 6.1 nA at fast_hot.
-     - iq bench, rows power_down and power_down_fast_hot, with the gate
-       netlist behind its header; benches/blocks/pd_leakage.sp by cell.
-   * - 29
-     - A switched-off rail leaves every flop of trim_sar in an unknown state.
-       If the reset were released as soon as PD fell with TM high, a search
-       could start from that state before the rail was up.
+     - A sample strobe copied from the deglitch races the good rail's own
+       deglitch by the comparator's delay (0.7 to 0.8 us at tt), so a good
+       rail is captured bad at every standby sample, and the hand-over on
+       STBY falling pulses RSTn.
      - serious
-     - SW_READY from the always-on side holds the flops in reset until about
-       1 us after PD falls (0.63 to 2.7 us over the corners), while the rail
-       is up within 12 ns.
-     - sar_bench, Icarus wakes with every flop and input unknown while the
-       rail is down, against a clean search (row logic_bench), and the
-       Verilator bench with SW_READY pulses; benches/blocks/logic_header_wake.sp.
+     - The strobe's integrator is twice the deglitch's, and the hand-over
+       waits for the same strobe.
+     - standby sampling, not built: standby_thresh and standby_modes, and a
+       planted fault that sets the strobe back to the deglitch's.
+   * - 29
+     - A standby sample can start and never end: held good at slow_cold,
+       AVDD33 sags to 1.3 V, the clamp holds POR, ready never rises, nothing
+       is captured and RSTn stays released.
+     - serious
+     - A window timer on the DVDD12 side ends every window, a window without
+       ready or strobe counts as bad, and avdd_present clears the held
+       states.
+     - standby sampling, not built: standby_detect with a 1 V/ms fall to
+       1.3 V held for three periods.
+   * - 30
+     - A power-gated trim_sar wakes unreset when TM is high: a PD pulse
+       mid-search brings the rail back with TM high and PD low, and the search
+       resumes from random flops, up to 145 mV off with a valid-looking TCODE.
+     - serious
+     - SW_READY from the always-on side (logic_header) holds every flop on
+       DVDD_SW in reset until 0.63 to 2.7 us after PD falls, whatever TM is.
+       The rail itself is up within 12 ns.
+     - sar_bench (row logic_bench): Icarus wakes four times with every flop
+       and input unknown while the rail is down and compares each search
+       with a clean one, and the Verilator bench pulses SW_READY;
+       benches/blocks/logic_header_wake.sp.
+   * - 31
+     - Standby entered without a finished continuous wake: PD falling with
+       STBY high would release RSTn only after two samples (1 to 4 ms against
+       the 20 us wake limit), and held states that power up random release
+       RSTn at once.
+     - serious
+     - PD falling, DVDD12 rising and TM falling start as if STBY were low, and
+       the held states rest at bad from DVDD12 = 0 V up.
+     - standby sampling, not built: the wake rows and the low-rail DVDD12
+       ramps with STBY high.
+   * - 32
+     - The CPU budget does not close with 16 + 256 npn13G2 units (41% more
+       time a point) and two whole timer periods for the standby current.
+     - serious
+     - The npn13G2 array stays at 8 + 64 units, because the amplifier was the
+       term that set the untrimmed spread (doc/bandgap_spread.md). Standby
+       current will come from one window's charge plus the asleep current.
+     - the wall and CPU time of each whole run and of each bench, in
+       doc/cpu_budget.md.
+   * - 33
+     - The area budget was short: the routed trim_sar is already 8,219 um2,
+       and the standby timer's capacitor had no line.
+     - minor
+     - Budget redone at 100,000 um2 for the whole macro.
+     - the drawn macro, not built: its configuration prints the area and the
+       LEF size.
+   * - 34
+     - With the header opened only in power-down, trim_sar and its buffers
+       would leak through every standby sleep, about 1 uA at fast_hot.
+     - minor
+     - The header's control is one node, SLEEP. Today PD alone drives it, and
+       standby will drive it between samples too. In power-down trim_sar's
+       cells and buffers now draw 0.23 nA at fast_hot, and the whole macro
+       6.1 nA against the 30 nA goal.
+     - iq bench, rows power_down and power_down_fast_hot, with the gate
+       netlist behind its header; standby_iq once standby is built.
+   * - 35
+     - Code-line pull-downs driven from pd33 would fight trim_sar's powered
+       buffers at every standby sleep (microamps a bit).
+     - minor
+     - output_clamp holds the code lines and TCODE at 0 V from SLEEP, the
+       header's own control, so a clamp is on only while the buffers are
+       off.
+     - iq bench (power-down with TRIM = 10000); standby_iq with
+       TRIM = 11111 once standby is built.
+   * - 36
+     - At slow_cold VBG is within 0.5% only 7.5 us after wake, where the
+       hold ends at 7.4 us. A held-good rail in standby sits on its falling
+       tap with no margin, and 0.5% is 14.5 mV against a 5 mV limit.
+     - serious
+     - A longer hold in standby, so that VBG is within 0.1% at the decision.
+     - standby sampling, not built: standby_thresh at slow_cold with 12
+       samples.
+   * - 37
+     - A single sg13_hv NMOS gated by AVDD33 lets go near 0.4 to 0.5 V, not
+       1 V, which is 500 us late at 1 V/ms.
+     - serious
+     - avdd_present is a stacked sense that trips near 1 V with no static
+       current.
+     - standby sampling, not built: standby_detect with collapses at 1 V/us
+       and 1 V/ms.
+   * - 38
+     - The bandgap amplifier's input pair was 40 um2 a device and its mirror
+       2u/4u, about 2.6 mV of offset at the input, which reaches VBG ten
+       times over. The untrimmed threshold spread 2.8% sigma at tt, and
+       slow_cold sample 5 ended its search at 00000 and trimmed to 2.941 V at
+       85 C, 2 mV inside the limit.
+     - serious
+     - The pair is 80u/5u (400 um2) and the mirror 4u/32u, so the
+       amplifier's share fell from 2.5% to 0.39% sigma (make spread). Cc grew
+       to 14u x 14u for the pair's gate capacitance. divider_avdd lost one
+       fine unit, centring the untrimmed threshold over the corners.
+     - trim bench at every corner with 12 samples: untrimmed_fall (printed),
+       trim_code_margin (printed), the trimmed rows; thresh bench, row
+       untrimmed_nominal and its planted fault (Rptat units drawn 51.6 um);
+       loop and offset_start benches.
 
 The Verilog-A model has rows of its own on its threshold and hysteresis
 (model_threshold and model_hysteresis), because a fault in a block moves the

@@ -13,7 +13,7 @@ mismatch, which gives the gain from the amplifier's input offset to VBG.
 ## Gain from the amplifier's offset
 
 The gain is 9.98 at tt and 9.99 at slow_cold with the first amplifier, and
-10.05 at tt with the second. It is close to 1 + R1/Rptat = 8.9 plus the change
+10.05 at tt and 10.07 at slow_cold with the second. It is close to 1 + R1/Rptat = 8.9 plus the change
 of the npn8 side's VBE with its current, so a 1 mV offset moves the threshold
 by about 1%.
 
@@ -48,12 +48,12 @@ needed a larger Miller capacitor (doc/failures).
 
 | Term | tt (24 copies) | slow_cold (24 copies) | as input offset, tt |
 |---|---|---|---|
-| all devices | 0.91% | SLOWCOLD_ALL | 0.95 mV |
-| input pair | 0.30% | SLOWCOLD_PAIR | 0.31 mV |
-| NMOS mirror | 0.25% | SLOWCOLD_MIRROR | 0.26 mV |
-| npn13G2 units, 8 + 64 | 0.92% (unchanged) | SLOWCOLD_NPN | |
+| all devices | 0.91% | 0.85% | 0.95 mV |
+| input pair | 0.30% | 0.30% | 0.31 mV |
+| NMOS mirror | 0.25% | 0.25% | 0.26 mV |
+| npn13G2 units, 8 + 64 | 0.92% (unchanged) | 0.76% | |
 
-The amplifier's two terms now add to 0.39% at tt, under the 0.45% aimed at, and
+The amplifier's two terms now add to 0.39% at tt and slow_cold, under the 0.45% aimed at, and
 the npn13G2 array is the largest term left. Its area error is not removed by
 the ratio trim at 0 and 85 C, but at 27 C it is trimmed like the rest. The
 array stays at 8 + 64 units, because the trimmed thresholds of the sign-off
