@@ -175,7 +175,8 @@ def device_area(netlist):
             continue
         width = to_um(params.get("w", "0"))
         length = to_um(params.get("l", "0"))
-        area += width * length * float(params.get("ng", 1)) * float(params.get("m", 1))
+        # w is the total width of all ng fingers in the kit's devices
+        area += width * length * float(params.get("m", 1))
     return area
 
 
@@ -195,7 +196,7 @@ def area_estimate(core_figures):
     ratio = sum(drawn.values()) / sum(device[name] for name in drawn)
     instances = {"bias": 1, "divider_avdd": 1, "divider_dvdd": 1, "comparator": 2, "deglitch": 2, "startup_hold": 1,
                  "power_on_clamp": 1, "level_up": 6, "level_up_pd": 1, "level_down": 3, "reset_driver": 1,
-                 "flag_driver": 2, "bandgap": 1, "trim_ladder": 1}
+                 "flag_driver": 2, "logic_header": 1, "output_clamp": 2, "bandgap": 1, "trim_ladder": 1}
     total = sum(drawn.values()) + drawn["comparator"]
     for name, count in instances.items():
         if name not in drawn:

@@ -70,5 +70,6 @@ def test_device_area(tmp_path):
                        "XM1 a b c d sg13_hv_nmos w=2u l=4u ng=1 m=3\n"
                        "XR1 a b VSS rhigh w=2u l=9u m=1 b=0\n"
                        "XC1 a b cap_cmim w=11e-6 l=11e-6 m=1\n"
+                       "XM2 a b c c sg13_hv_pmos w=80u l=5u ng=4 m=1\n"
                        "CW a 0 2f\n.ends\n")
-    assert datasheet.device_area(netlist) == pytest.approx(24 + 18 + 121)
+    assert datasheet.device_area(netlist) == pytest.approx(24 + 18 + 121 + 400)
