@@ -35,10 +35,11 @@ rbot tap 0 1meg
 xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
 xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 
-* The larger input pair and the long mirror leave the operating point search
-* at the zero-current state (gmin and source stepping fail), so it starts with
-* VBG up and the start-up pull-down off.
-.nodeset v(vbg)=1.05 v(xbg.start)=0
+* The operating point search from all zeros found no solution with the larger
+* input pair at some corners, or settled in the zero-current state. A 1 TOhm
+* shunt on every node gives the floating start-up node a path, and adds 1 pA
+* at most.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -33,17 +33,20 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 * The events take a 50 ns step: longer steps reach a regenerative flip so far
 * off that a model returns NaN, and ngspice never recovers from that. The slow
 * ramps take 0.1 us, which ran to the end at every corner.
+* Both runs start from 0 V everywhere (uic). Every rail is at 0 V at t = 0, so
+* that is the operating point, but KLU's search for it failed at slow_cold with
+* the bandgap's start-up node floating.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 490u 0 50n
+tran 0.1u 490u 0 50n uic
 wrdata sim_events.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam slow=1
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 720u 0 0.1u
+tran 0.1u 720u 0 0.1u uic
 wrdata sim_ramps.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

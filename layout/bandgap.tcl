@@ -68,6 +68,7 @@ set cell_pair [device sg13_hv_pmos w 20 l 5 nf 4 topc 1 botc 1]
 set cell_pu   [device sg13_hv_pmos w 0.3 l 20 nf 1 topc 1 botc 0]
 set cell_pre  [device sg13_hv_pmos w 1 l 0.5 nf 1 topc 1 botc 0]
 set cell_long [device sg13_hv_nmos w 2 l 32 nf 2 topc 1 botc 0]
+set cell_out  [device sg13_hv_nmos w 2 l 8 nf 1 topc 1 botc 0]
 set cell_sd   [device sg13_hv_nmos w 0.3 l 8 nf 1 topc 1 botc 0]
 set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set cell_pd   [device sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
@@ -339,21 +340,19 @@ tie hvnsd hvnsc 6.0 69.8 25.34 70.8
 vwire metal1 [expr {$xpu + 10.19}] 70.3 [expr {$yn - 0.3}]
 
 # ---------------------------------------------------------------------------
-# NMOS block: XMn1 and XMn2 between two rows of XMout
+# NMOS block: XMn1 and XMn2, with XMout above them
 # ---------------------------------------------------------------------------
 
-# Four rows of two 2u/32u fingers. The mirror rows read AB and BA, so both
-# mirror devices share one centroid, and XMout takes the rows above and
-# below them. Every row is reached from its right side.
+# Two rows of two 2u/32u fingers that read AB and BA, so both mirror devices
+# share one centroid. XMout is one short 2u/8u finger in the row above. Every
+# row is reached from its right side.
 set xm 36.5
 set x0 [expr {$xm - 32.38}]
 set x2 [expr {$xm + 32.38}]
-set y_rows {76.5 81.0 85.5 90.0}
+set y_rows {81.0 85.5}
 set row_nets {
-    {VBG VBG}
     {xd AMP}
     {AMP xd}
-    {VBG VBG}
 }
 set line(VBG) 69.9
 set line(xd)  70.5
@@ -377,7 +376,7 @@ foreach y $y_rows nets $row_nets {
     # gate strips of the two fingers joined over the source column
     rect metal2 [expr {$xm - 0.6}] [expr {$y + 1.19}] [expr {$xm + 0.6}] [expr {$y + 1.5}]
 }
-lassign $y_rows y_out_low y_ab y_ba y_out_high
+lassign $y_rows y_ab y_ba
 set y_gate_offset 1.22
 
 # XMn1 diode: its drain column at the left end of the AB row to its gate strip
@@ -385,17 +384,24 @@ vwire metal3 $x0 [expr {$y_ab + 0.5}] [expr {$y_ab + $y_gate_offset}]
 hwire metal3 $x0 [expr {$x0 + 1.0}] [expr {$y_ab + $y_gate_offset}]
 via via2 [expr {$x0 + 1.0}] [expr {$y_ab + $y_gate_offset}]
 
-# Mirror gates of both rows, and the XMout gates
+# Mirror gates of both rows
 set x_mirror_gate [expr {$xm - 16.19}]
-set x_out_gate [expr {$xm + 16.19}]
 foreach y [list $y_ab $y_ba] {
     stack $x_mirror_gate [expr {$y + $y_gate_offset}] 2 4
 }
 vwire metal4 $x_mirror_gate [expr {$y_ab + $y_gate_offset}] [expr {$y_ba + $y_gate_offset}]
-foreach y [list $y_out_low $y_out_high] {
-    stack $x_out_gate [expr {$y + $y_gate_offset}] 2 4
-}
-vwire metal4 $x_out_gate [expr {$y_out_low + $y_gate_offset}] [expr {$y_out_high + $y_gate_offset}]
+
+# XMout: drain on the left to the VBG spine, source on the right to VSS
+set y_out_high 90.0
+set x_out_drain [expr {$xm - 4.19}]
+set x_out_source [expr {$xm + 4.19}]
+place_centred $cell_out $xm $y_out_high -1
+via via2 $x_out_drain [expr {$y_out_high + 0.5}]
+hwire metal3 $x_out_drain $line(VBG) [expr {$y_out_high + 0.5}]
+via via2 $line(VBG) [expr {$y_out_high + 0.5}]
+stack $x_out_source [expr {$y_out_high - 0.5}] 2 4
+hwire metal4 $xm $x_out_source [expr {$y_out_high - 0.5}]
+set x_out_gate [expr {$xm + 2.0}]
 pin GATE metal2 [expr {$x_out_gate - 0.7}] [expr {$y_out_high + 1.075}] \
     [expr {$x_out_gate + 0.7}] [expr {$y_out_high + 1.365}]
 

@@ -171,6 +171,7 @@ make test             # pytest, then signoff run on every configuration in signo
 | `make layout`, `make lvs`, `make pex` | the drawn core: GDS from the Magic scripts, DRC and LVS, extracted netlists (all under build/) |
 | `make layout-plots` | the layout PNGs in doc/plots/, written by layout/snapshot.py |
 | `make block DECK=benches/blocks/X.sp CORNER=tt` | one design bench of a leaf cell |
+| `make spread CORNER=tt` | the bandgap's untrimmed spread term by term (pair, mirror, npn13G2, resistors) and the gain from the amplifier's offset to VBG, on the schematic (doc/bandgap_spread.md) |
 | `make -j8 crossed` | every design bench at the crossed corners, logs in build/crossed/ |
 | `make setup` | the pinned Python packages (requirements.txt) in .venv; every target above runs it |
 
