@@ -35,12 +35,6 @@ rbot tap 0 1meg
 xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
 xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 
-* The operating point search from all zeros found no solution with the larger
-* input pair at some corners, or settled in the zero-current state. A 1 TOhm
-* shunt on every node gives the floating start-up node a path, and adds 1 pA
-* at most.
-.option rshunt=1e12
-
 .control
 set num_threads=1
 op

@@ -48,10 +48,6 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name center $layer
     port make
 }
-proc net_label {name layer x y} {
-    box $x $y $x $y
-    label $name center $layer
-}
 
 # The kit's npn13G2 is read as GDS because Magic's npn generator fails the deck.
 gds readonly true
@@ -64,17 +60,17 @@ proc device {type args} {
 }
 set cell_load [device sg13_hv_pmos w 4 l 4 nf 14 topc 0 botc 1]
 set cell_tail [device sg13_hv_pmos w 4 l 4 nf 4 topc 0 botc 1]
-set cell_pair [device sg13_hv_pmos w 20 l 5 nf 4 topc 1 botc 1]
+set cell_pair [device sg13_hv_pmos w 10 l 2 nf 4 topc 1 botc 1]
 set cell_pu   [device sg13_hv_pmos w 0.3 l 20 nf 1 topc 1 botc 0]
 set cell_pre  [device sg13_hv_pmos w 1 l 0.5 nf 1 topc 1 botc 0]
-set cell_long [device sg13_hv_nmos w 2 l 32 nf 2 topc 1 botc 0]
-set cell_out  [device sg13_hv_nmos w 2 l 8 nf 1 topc 1 botc 0]
+set cell_mirr [device sg13_hv_nmos w 1 l 4 nf 4 topc 1 botc 0]
+set cell_out  [device sg13_hv_nmos w 2 l 4 nf 2 topc 1 botc 0]
 set cell_sd   [device sg13_hv_nmos w 0.3 l 8 nf 1 topc 1 botc 0]
 set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set cell_pd   [device sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
 set cell_r    [device rppd w 0.5 l 53 bar 0]
 set cell_rp   [device rppd w 0.5 l 53.6 bar 0]
-set cell_cap  [magic::gencell_makecell sg13g2::cap_cmim w 14 l 14]
+set cell_cap  [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
 
 cellname create bandgap
 load bandgap
@@ -264,12 +260,13 @@ via via2 [rx 34] $y_nq
 via via2 [rx 33] $y_na
 
 # ---------------------------------------------------------------------------
-# Small devices: XMpu, XMpre, XMsd, XMpd and XMsu over the lower buses
+# Lower band: NMOS, input pair, XMpu and XMpre
 # ---------------------------------------------------------------------------
 
 set yn 72.5
 set y_vss   70.7
 set y_amp   70.1
+set y_xd    69.5
 set y_vbg   68.9
 set y_start 68.3
 set y_low   67.7
@@ -284,8 +281,44 @@ proc raise {x y_from y_to} {
     vwire metal2 $x $y_from $y_to
 }
 
+# Input pair: fingers 0 and 3 are XMp1 (gate nb, drain xd), fingers 1 and 2 XMp2
+set xp 88.0
+set yp 71.5
+place $cell_pair $xp $yp
+foreach dx {-4.76 4.76} { via via2 [expr {$xp + $dx}] $y_xd }
+foreach dx {-2.38 2.38} { via via2 [expr {$xp + $dx}] $y_low }
+via via2 $xp $y_amp
+set y_na_gate 65.7
+set y_nb_gate 77.3
+foreach dx {-1.19 1.19} { raise [expr {$xp + $dx}] [expr {$yp - 5.22}] $y_na_gate }
+foreach dx {-3.57 3.57} { raise [expr {$xp + $dx}] [expr {$yp + 5.22}] $y_nb_gate }
+hwire metal2 [expr {$xp - 1.19}] [rx 33] $y_na_gate
+hwire metal2 [expr {$xp - 3.57}] [rx 32] $y_nb_gate
+vwire metal3 [rx 33] [top_y 33] $y_na_gate
+via via2 [rx 33] $y_na_gate
+vwire metal3 [rx 32] [top_y 32] $y_nb_gate
+via via2 [rx 32] $y_nb_gate
+
+# Pair well tie on tail
+rect nwell 82.47 65.88 96.02 77.12
+tie hvnsd hvnsc 94.4 67.0 95.4 76.0
+set x_tail 94.9
+stack $x_tail $y_low 1 4
+
+# NMOS mirror: fingers 0 and 3 are XMn1 (drain xd), fingers 1 and 2 XMn2
+set xm 72.0
+place_centred $cell_mirr $xm $yn -1
 set column_bottom [expr {$yn - 0.4}]
+foreach dx {-8.76 8.76} { drop [expr {$xm + $dx}] $column_bottom $y_xd }
+foreach dx {-4.38 4.38} { drop [expr {$xm + $dx}] $column_bottom $y_vss }
+drop $xm $column_bottom $y_amp
 set y_strap [expr {$yn + 1.5}]
+foreach dx {-6.57 -2.19 2.19 6.57} { raise [expr {$xm + $dx}] [expr {$yn + 0.72}] $y_strap }
+hwire metal2 [expr {$xm - 6.57}] [expr {$xm + 6.57}] $y_strap
+set x_xd [expr {$xm - 6.57}]
+stack $x_xd $y_strap 2 4
+vwire metal4 $x_xd $y_xd $y_strap
+via via3 $x_xd $y_xd
 
 # XMsu
 set xu 60.5
@@ -304,6 +337,16 @@ drop [expr {$xd - 0.44}] $column_bottom $y_vbg
 drop [expr {$xd + 0.44}] $column_bottom $y_vss
 raise $xd [expr {$yn + 0.72}] $y_strap
 pin PD33 metal2 [expr {$xd - 0.15}] [expr {$y_strap - 0.15}] [expr {$xd + 0.15}] [expr {$y_strap + 0.15}]
+
+# XMout
+set xo 49.0
+place_centred $cell_out $xo $yn -1
+set out_bottom [expr {$yn - 0.9}]
+foreach dx {-4.38 4.38} { drop [expr {$xo + $dx}] $out_bottom $y_vbg }
+drop $xo $out_bottom $y_vss
+set y_gate_strap [expr {$yn + 2.0}]
+foreach dx {-2.19 2.19} { raise [expr {$xo + $dx}] [expr {$yn + 1.22}] $y_gate_strap }
+pin GATE metal2 [expr {$xo - 2.34}] [expr {$y_gate_strap - 0.15}] [expr {$xo + 2.34}] [expr {$y_gate_strap + 0.15}]
 
 # XMsd, with extra Metal1 on its narrow columns for the area rule
 set xs 38.0
@@ -326,9 +369,6 @@ foreach dx {-10.19 10.19} {
 }
 drop [expr {$xpu - 10.19}] $yn $y_start
 drop [expr {$xpu + 10.19}] $yn $y_low
-set y_pu_gate [expr {$yn + 1.2}]
-raise $xpu [expr {$yn + 0.37}] $y_pu_gate
-stack $xpu $y_pu_gate 2 4
 set xpre 29.0
 place_centred $cell_pre $xpre $yn -1
 drop [expr {$xpre - 0.44}] $column_bottom $y_start
@@ -339,176 +379,18 @@ rect nwell 4.0 69.18 30.3 73.7
 tie hvnsd hvnsc 6.0 69.8 25.34 70.8
 vwire metal1 [expr {$xpu + 10.19}] 70.3 [expr {$yn - 0.3}]
 
-# ---------------------------------------------------------------------------
-# NMOS block: XMn1 and XMn2, with XMout above them
-# ---------------------------------------------------------------------------
-
-# Two rows of two 2u/32u fingers that read AB and BA, so both mirror devices
-# share one centroid. XMout is one short 2u/8u finger in the row above. Every
-# row is reached from its right side.
-set xm 36.5
-set x0 [expr {$xm - 32.38}]
-set x2 [expr {$xm + 32.38}]
-set y_rows {81.0 85.5}
-set row_nets {
-    {xd AMP}
-    {AMP xd}
-}
-set line(VBG) 69.9
-set line(xd)  70.5
-set line(AMP) 71.1
-
-foreach y $y_rows nets $row_nets {
-    place_centred $cell_long $xm $y -1
-    lassign $nets left right
-
-    # left column over the row, right column straight out
-    via via2 $x0 [expr {$y + 0.5}]
-    hwire metal3 $x0 $line($left) [expr {$y + 0.5}]
-    via via2 $line($left) [expr {$y + 0.5}]
-    via via2 $x2 [expr {$y - 0.5}]
-    hwire metal3 $x2 $line($right) [expr {$y - 0.5}]
-    via via2 $line($right) [expr {$y - 0.5}]
-
-    # sources up to the VSS spine
-    stack $xm [expr {$y - 0.5}] 2 4
-
-    # gate strips of the two fingers joined over the source column
-    rect metal2 [expr {$xm - 0.6}] [expr {$y + 1.19}] [expr {$xm + 0.6}] [expr {$y + 1.5}]
-}
-lassign $y_rows y_ab y_ba
-set y_gate_offset 1.22
-
-# XMn1 diode: its drain column at the left end of the AB row to its gate strip
-vwire metal3 $x0 [expr {$y_ab + 0.5}] [expr {$y_ab + $y_gate_offset}]
-hwire metal3 $x0 [expr {$x0 + 1.0}] [expr {$y_ab + $y_gate_offset}]
-via via2 [expr {$x0 + 1.0}] [expr {$y_ab + $y_gate_offset}]
-
-# Mirror gates of both rows
-set x_mirror_gate [expr {$xm - 16.19}]
-foreach y [list $y_ab $y_ba] {
-    stack $x_mirror_gate [expr {$y + $y_gate_offset}] 2 4
-}
-vwire metal4 $x_mirror_gate [expr {$y_ab + $y_gate_offset}] [expr {$y_ba + $y_gate_offset}]
-
-# XMout: drain on the left to the VBG spine, source on the right to VSS
-set y_out_high 90.0
-set x_out_drain [expr {$xm - 4.19}]
-set x_out_source [expr {$xm + 4.19}]
-place_centred $cell_out $xm $y_out_high -1
-via via2 $x_out_drain [expr {$y_out_high + 0.5}]
-hwire metal3 $x_out_drain $line(VBG) [expr {$y_out_high + 0.5}]
-via via2 $line(VBG) [expr {$y_out_high + 0.5}]
-stack $x_out_source [expr {$y_out_high - 0.5}] 2 4
-hwire metal4 $xm $x_out_source [expr {$y_out_high - 0.5}]
-set x_out_gate [expr {$xm + 2.0}]
-pin GATE metal2 [expr {$x_out_gate - 0.7}] [expr {$y_out_high + 1.075}] \
-    [expr {$x_out_gate + 0.7}] [expr {$y_out_high + 1.365}]
-
-# Substrate tie over the block, for the latch-up rule on the upper rows
-set y_block_tie [expr {$y_out_high + 2.55}]
-rect psd $x0 [expr {$y_block_tie - 0.25}] $x2 [expr {$y_block_tie + 0.25}]
-rect metal1 $x0 [expr {$y_block_tie - 0.25}] $x2 [expr {$y_block_tie + 0.25}]
-rect psc [expr {$x0 + 0.1}] [expr {$y_block_tie - 0.15}] [expr {$x2 - 0.1}] [expr {$y_block_tie + 0.15}]
-stack $xm $y_block_tie 1 4
-
-# VSS spine down to the bus
-vwire metal4 $xm $y_vss $y_block_tie
-via via3 $xm $y_vss
-
-# ---------------------------------------------------------------------------
-# Input pair: two rows of four 20u/5u fingers, ABBA over BAAB
-# ---------------------------------------------------------------------------
-
-# A is XMp1 (gate nb, drain xd), B is XMp2 (gate na, drain AMP).
-set xp 86.0
-set yp1 77.2
-set yp2 99.7
-place $cell_pair $xp $yp1
-place $cell_pair $xp $yp2
-proc pair_column {k} { global xp; expr {$xp - 10.76 + 5.38 * $k} }
-proc pair_gate {k} { global xp; expr {$xp - 8.07 + 5.38 * $k} }
-set gate_reach 10.22
-
-# Drains and sources on Metal3 tracks across the columns
-set x_tail 72.0
-proc track {y x_from columns {x_to {}}} {
-    set xs {}
-    foreach k $columns {
-        via via2 [pair_column $k] $y
-        lappend xs [pair_column $k]
-    }
-    if {$x_to eq {}} { set x_to [tcl::mathfunc::max {*}$xs] }
-    hwire metal3 $x_from $x_to $y
-}
-track 81.5 $line(xd) {0 4}
-track 78.7 $line(AMP) {2}
-track [expr {$yp2 + 3.0}] $line(xd) {2}
-track [expr {$yp2 - 3.0}] $line(AMP) {0 4}
-foreach y [list [expr {$yp1 - 3.0}] $yp2] {
-    track $y $x_tail {1 3} 98.4
-    via via3 $x_tail $y
-}
-via via2 $line(xd) 81.5
-via via2 $line(AMP) 78.7
-via via2 $line(xd) [expr {$yp2 + 3.0}]
-via via2 $line(AMP) [expr {$yp2 - 3.0}]
-
-# Spines from the NMOS block to the pair and the lower buses
-vwire metal2 $line(VBG) $y_vbg [expr {$y_out_high + 0.5}]
-vwire metal2 $line(xd) 81.5 [expr {$yp2 + 3.0}]
-vwire metal2 $line(AMP) $y_amp [expr {$yp2 - 3.0}]
-via via2 $line(VBG) $y_vbg
-via via2 $line(AMP) $y_amp
-
-# Well on tail, tied on both sides so that no fingers sit more than 12 um from a tie
-rect nwell 72.48 [expr {$yp1 - 10.62}] 99.52 [expr {$yp2 + 10.62}]
-foreach x {73.1 97.9} {
-    tie hvnsd hvnsc $x 67.5 [expr {$x + 1.0}] 109.5
-    foreach y [list [expr {$yp1 - 3.0}] $yp2] { stack [expr {$x + 0.5}] $y 1 3 }
-}
-
-# nb: A gates of the lower row from the top, of the upper row from the bottom
-set y_nb_gate [expr {$yp1 + 11.25}]
-foreach k {0 3} { raise [pair_gate $k] [expr {$yp1 + $gate_reach}] $y_nb_gate }
-foreach k {1 2} { raise [pair_gate $k] [expr {$yp2 - $gate_reach}] $y_nb_gate }
-hwire metal2 [pair_gate 0] [rx 32] $y_nb_gate
-
-# na: B gates of the lower row from the bottom, of the upper row from the top
-set y_na_gate 65.7
-set y_na_top [expr {$yp2 + 10.9}]
-foreach k {1 2} { raise [pair_gate $k] [expr {$yp1 - $gate_reach}] $y_na_gate }
-foreach k {0 3} { raise [pair_gate $k] [expr {$yp2 + $gate_reach}] $y_na_top }
-hwire metal2 [pair_gate 1] [rx 33] $y_na_gate
-hwire metal2 [pair_gate 0] [rx 33] $y_na_top
-
-# Both up the right edge on Metal4 from the resistor heads
-vwire metal3 [rx 33] [top_y 33] $y_na_gate
-stack [rx 33] $y_na_gate 2 4
-vwire metal4 [rx 33] $y_na_gate $y_na_top
-stack [rx 33] $y_na_top 2 4
-set y_nb_turn 66.3
-vwire metal3 [rx 32] [top_y 32] $y_nb_turn
-via via3 [rx 32] $y_nb_turn
-vwire metal4 [rx 32] $y_nb_turn $y_nb_gate
-stack [rx 32] $y_nb_gate 2 4
-net_label na metal3 [rx 33] 62.0
-net_label nb metal3 [rx 32] 62.0
-
-# ---------------------------------------------------------------------------
-# Lower buses
-# ---------------------------------------------------------------------------
-
+# Lower band buses
 set x_amp_link 58.0
-hwire metal3 $xm [cx 10] $y_vss
-hwire metal3 $x_amp_link $line(AMP) $y_amp
+hwire metal3 [expr {$xs + 4.19}] [expr {$xm + 4.38}] $y_vss
+hwire metal3 $x_amp_link $xp $y_amp
+hwire metal3 [expr {$xm - 8.76}] [expr {$xp + 4.76}] $y_xd
 hwire metal3 $xs $x_vbg $y_vbg
 hwire metal3 [expr {$xpu - 10.19}] $xu $y_start
 hwire metal3 2.8 [expr {$xpre + 0.44}] $y_low
+hwire metal3 [expr {$xp - 2.38}] $x_tail $y_low
 vwire metal3 $x_vbg [top_y 2] $y_vbg
-net_label start metal3 20.0 $y_start
 
-# VSS from the array columns up to the bus
+# VSS from the array columns up to the NMOS bus
 foreach i {7 8 9 10} {
     set x [cx $i]
     via via3 $x [expr {$array_top - 0.3}]
@@ -520,14 +402,14 @@ foreach i {7 8 9 10} {
 # Upper band: XMload and XMtail in the AVDD33 well
 # ---------------------------------------------------------------------------
 
-set yl 115.0
+set yl 82.0
 set xl 34.0
 set xt 78.0
 place_centred $cell_load $xl $yl 1
 place_centred $cell_tail $xt $yl 1
-set y_top_vbg  [expr {$yl + 2.9}]
-set y_top_avdd [expr {$yl + 3.5}]
-set y_top_tail [expr {$yl + 4.1}]
+set y_top_vbg  84.9
+set y_top_avdd 85.5
+set y_top_tail 86.1
 set column_top [expr {$yl + 1.9}]
 
 proc lift {x y_from y_bus} {
@@ -551,8 +433,8 @@ for {set k 0} {$k <= 4} {incr k} {
     }
 }
 
-# VBP gate strap under both devices, fed from XMpu's gate on Metal4
-set y_vbp [expr {$yl - 2.8}]
+# VBP gate strap under both devices, fed from XMpu's gate
+set y_vbp 79.2
 for {set k 0} {$k < 14} {incr k} {
     raise [expr {$xl - 28.47 + 4.38 * $k}] [expr {$yl - 2.22}] $y_vbp
 }
@@ -560,23 +442,22 @@ for {set k 0} {$k < 4} {incr k} {
     raise [expr {$xt - 6.57 + 4.38 * $k}] [expr {$yl - 2.22}] $y_vbp
 }
 hwire metal2 [expr {$xl - 28.47}] [expr {$xt + 6.57}] $y_vbp
-vwire metal4 $xpu $y_pu_gate $y_vbp
-stack $xpu $y_vbp 2 4
+raise $xpu [expr {$yn + 0.37}] $y_vbp
 pin VBP metal2 [expr {$xpu - 0.15}] [expr {$y_vbp - 0.15}] [expr {$xpu + 0.15}] [expr {$y_vbp + 0.15}]
 
 # Well and its tie strip
-rect nwell 2.57 [expr {$yl - 2.62}] 87.53 [expr {$yl + 4.2}]
-tie hvnsd hvnsc 3.3 [expr {$yl + 2.55}] 86.8 [expr {$yl + 3.55}]
+rect nwell 2.57 79.38 87.53 86.2
+tie hvnsd hvnsc 3.3 84.55 86.8 85.55
 for {set k 0} {$k < 14} {incr k 2} {
     set x [expr {$xl - 28.47 + 4.38 * $k}]
-    via via1 $x [expr {$yl + 3.15}]
-    rect metal2 [expr {$x - 0.15}] [expr {$yl + 3.0}] [expr {$x + 0.15}] [expr {$yl + 3.65}]
+    via via1 $x 85.15
+    rect metal2 [expr {$x - 0.15}] 85.0 [expr {$x + 0.15}] 85.65
     via via2 $x $y_top_avdd
 }
 
 hwire metal3 [expr {$xl - 30.66}] [expr {$xl + 30.66}] $y_top_vbg
 hwire metal3 2.8 [expr {$xt + 4.38}] $y_top_avdd
-hwire metal3 [expr {$xt - 8.76}] [expr {$xt + 8.76}] $y_top_tail
+hwire metal3 [expr {$xt - 8.76}] $x_tail $y_top_tail
 
 # Links between the bands
 set x_avdd 2.8
@@ -584,24 +465,24 @@ via via3 $x_avdd $y_low
 vwire metal4 $x_avdd $y_low $y_top_avdd
 via via3 $x_avdd $y_top_avdd
 via via3 $x_tail $y_top_tail
-vwire metal4 $x_tail [expr {$yp1 - 3.0}] $y_top_tail
+vwire metal4 $x_tail $y_low $y_top_tail
 set x_vbg_link 55.0
 via via3 $x_vbg_link $y_vbg
 vwire metal4 $x_vbg_link $y_vbg $y_top_vbg
 via via3 $x_vbg_link $y_top_vbg
 
 # ---------------------------------------------------------------------------
-# Miller capacitor over the NMOS block, top plate on AMP
+# Miller capacitor over the lower band, top plate on AMP
 # ---------------------------------------------------------------------------
 
-set xc 42.0
+set xc 50.0
 set yc 79.0
 place $cell_cap $xc $yc
-rect metal5 [expr {$xc + 7.0}] [expr {$yc - 0.4}] [expr {$x_vbg_link + 0.4}] [expr {$yc + 0.4}]
+rect metal5 [expr {$xc + 4.0}] [expr {$yc - 0.4}] [expr {$x_vbg_link + 0.4}] [expr {$yc + 0.4}]
 via via4 $x_vbg_link $yc
 set y_amp_land 76.1
-rect metal6 [expr {$xc - 7.0}] [expr {$yc - 7.0}] [expr {$xc + 7.0}] [expr {$yc + 7.0}]
-rect metal6 [expr {$xc + 6.5}] [expr {$y_amp_land - 1.0}] [expr {$x_amp_link + 1.0}] [expr {$y_amp_land + 1.0}]
+rect metal6 [expr {$xc - 3.5}] [expr {$yc - 3.5}] [expr {$xc + 3.5}] [expr {$yc + 3.5}]
+rect metal6 [expr {$xc + 3.0}] [expr {$y_amp_land - 1.0}] [expr {$x_amp_link + 1.0}] [expr {$y_amp_land + 1.0}]
 rect metal5 [expr {$x_amp_link - 0.5}] [expr {$y_amp_land - 0.5}] [expr {$x_amp_link + 0.5}] [expr {$y_amp_land + 0.5}]
 via via5 $x_amp_link $y_amp_land 0.31
 via via4 $x_amp_link $y_amp_land
@@ -615,7 +496,7 @@ via via3 $x_amp_link $y_amp
 pin AVDD33 metal3 10.0 [expr {$y_top_avdd - 0.15}] 11.0 [expr {$y_top_avdd + 0.15}]
 pin VSS metal3 60.0 [expr {$y_vss - 0.15}] 61.0 [expr {$y_vss + 0.15}]
 pin VBG metal3 45.0 [expr {$y_vbg - 0.15}] 46.0 [expr {$y_vbg + 0.15}]
-pin AMP metal3 64.0 [expr {$y_amp - 0.15}] 65.0 [expr {$y_amp + 0.15}]
+pin AMP metal3 80.0 [expr {$y_amp - 0.15}] 81.0 [expr {$y_amp + 0.15}]
 
 select top cell
 puts "bandgap bbox [box values]"

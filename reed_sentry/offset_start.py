@@ -38,9 +38,9 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
-* The input pair (80u/5u) has 0.31 mV sigma of offset and the long NMOS mirror
-* adds 0.26 mV at the input (make spread), so 3 sigma is near 1.2 mV. The na
-* side is moved by +10 mV and then by -10 mV, far beyond that.
+* The input pair (20u/2u) has 1.0 mV sigma of threshold mismatch and the NMOS
+* mirror adds about 1.2 mV at the input, so 3 sigma is near 4.7 mV. The na
+* side is moved by +10 mV and then by -10 mV.
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,9 +29,9 @@ C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=AVDD33}
 T {4 bias units, 1 uA tail} 40 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -150 -250 0 0 {name=Mp1
-l=5u
-w=80u
-ng=4
+l=2u
+w=20u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -40,11 +40,11 @@ C {lab_pin.sym} -130 -280 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -170 -250 0 0 {name=l6 sig_type=std_logic lab=nb}
 C {lab_pin.sym} -130 -220 0 0 {name=l7 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -250 0 0 {name=l8 sig_type=std_logic lab=tail}
-T {400 um2, four 20u/5u fingers: weak inversion, Vsg 0.51 to 0.71 V over corners, so the tail keeps 0.1 V at AVDD33 = 1.5 V} -110 -270 0 0 0.2 0.2 {}
+T {weak inversion: Vsg near 0.63 V at slow_cold leaves the tail 0.2 V at AVDD33 = 1.5 V} -110 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -250 0 0 {name=Mp2
-l=5u
-w=80u
-ng=4
+l=2u
+w=20u
+ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -53,11 +53,11 @@ C {lab_pin.sym} 170 -280 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 -250 0 0 {name=l10 sig_type=std_logic lab=na}
 C {lab_pin.sym} 170 -220 0 0 {name=l11 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 170 -250 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {400 um2 each: its offset reaches VBG ten times over} 190 -270 0 0 0.2 0.2 {}
+T {400 um2 pair: offset x (1 + R1/Rptat) lands on VBG} 190 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
-l=32u
-w=4u
-ng=2
+l=4u
+w=2u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -66,11 +66,11 @@ C {lab_pin.sym} -130 -130 0 0 {name=l13 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -170 -100 0 0 {name=l14 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -70 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {long mirror, 128 um2: gm 3 uS, under a third of the pair's, so its threshold mismatch counts a third} -110 -120 0 0 0.2 0.2 {}
+T {mirror load, NMOS bias unit} -110 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -100 0 0 {name=Mn2
-l=32u
-w=4u
-ng=2
+l=4u
+w=2u
+ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -79,7 +79,7 @@ C {lab_pin.sym} 170 -130 0 0 {name=l17 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 130 -100 0 0 {name=l18 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 170 -70 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {long mirror, as Mn1} 190 -120 0 0 0.2 0.2 {}
+T {mirror load, NMOS bias unit} 190 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=Mload
 l=4u
 w=4u
@@ -94,10 +94,10 @@ C {lab_pin.sym} 520 -370 0 0 {name=l23 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 520 -400 0 0 {name=l24 sig_type=std_logic lab=AVDD33}
 T {14 bias units: branches 2.0 uA, ladder 0.5 uA and the output sink's share} 540 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=Mout
-l=8u
+l=4u
 w=2u
 ng=1
-m=1
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -105,16 +105,16 @@ C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {class-A sink, W/L twice the mirror's at twice its current, so AMP rests at the xd level and adds no systematic offset. Short: its gate on AMP is what the loop must slew when AVDD33 steps} 540 -120 0 0 0.2 0.2 {}
+T {class-A sink, 2x Mn2 so that it sinks 0.5 uA with x at the xd level} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
-w=14u
-l=14u
+w=7u
+l=7u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} 350 -210 0 0 {name=l29 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 350 -150 0 0 {name=l30 sig_type=std_logic lab=VBG}
-T {Miller compensation, 14u x 14u: the pair's 400 um2 gates put a pole near 1.2 MHz on nb, so the loop crosses near 0.5 MHz} 370 -190 0 0 0.2 0.2 {}
+T {Miller compensation} 370 -190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R1A0
 w=0.5u
 l=53u
