@@ -403,20 +403,22 @@ the part; those parts are on the pending list.
      - standby sampling, not built: standby_detect with collapses at 1 V/us
        and 1 V/ms.
    * - 38
-     - The bandgap amplifier's input pair was 40 um2 a device and its mirror
+     - The bandgap amplifier's input pair is 40 um2 a device and its mirror
        2u/4u, about 2.6 mV of offset at the input, which reaches VBG ten
        times over. The untrimmed threshold spread 2.8% sigma at tt, and
        slow_cold sample 5 ended its search at 00000 and trimmed to 2.941 V at
        85 C, 2 mV inside the limit.
      - serious
-     - The pair is 80u/5u (400 um2) and the mirror 4u/32u, so the
-       amplifier's share fell from 2.5% to 0.39% sigma (make spread). Cc grew
-       to 14u x 14u for the pair's gate capacitance. divider_avdd lost one
-       fine unit, centring the untrimmed threshold over the corners.
-     - trim bench at every corner with 12 samples: untrimmed_fall (printed),
+     - Open. A 400 um2 pair with a 4u/32u mirror cut the amplifier's share
+       from 2.5% to 0.39% sigma (make spread), but it settled too slowly for
+       the start-up hold and released RSTn on a low rail after PD at tt and
+       fast_hot, so it was set back (doc/bandgap_spread.md). divider_avdd
+       lost one fine unit, which centres the untrimmed threshold over the
+       corners.
+     - trim bench at every corner with 12 samples: untrimmed_fall and
        trim_code_margin (printed), the trimmed rows; thresh bench, row
        untrimmed_nominal and its planted fault (Rptat units drawn 51.6 um);
-       loop and offset_start benches.
+       the pending list until the amplifier is done.
 
 The Verilog-A model has rows of its own on its threshold and hysteresis
 (model_threshold and model_hysteresis), because a fault in a block moves the

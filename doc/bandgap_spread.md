@@ -38,13 +38,12 @@ of them together gave 2.4 to 2.5%, so they do not add quite independently (the
 mirror term also moved the mean by 8 mV). The sign-off run of the first release
 saw 2.8% over its 12 samples at tt.
 
-## Second amplifier
+## A second amplifier, tried and set back
 
-The input pair is now 80u/5u (400 um2 a device, in weak inversion with a gm of
-10 uS) and the mirror 4u/32u (128 um2, gm 3.0 uS, so its mismatch counts a third
-at the input). The class-A sink is two mirror units, so the output rests at the
-mirror's level and adds no systematic offset. The pair's gate capacitance
-needed a larger Miller capacitor (doc/failures).
+The first attempt at the amplifier term sized the input pair 80u/5u (400 um2 a
+device, weak inversion, gm 10 uS) and the mirror 4u/32u (128 um2, gm 3.0 uS, so
+its mismatch counts a third at the input), with the class-A sink as two mirror
+units. On the schematic the terms then read as follows.
 
 | Term | tt (24 copies) | slow_cold (24 copies) | as input offset, tt |
 |---|---|---|---|
@@ -53,12 +52,34 @@ needed a larger Miller capacitor (doc/failures).
 | NMOS mirror | 0.25% | 0.25% | 0.26 mV |
 | npn13G2 units, 8 + 64 | 0.92% (unchanged) | 0.76% | |
 
-The amplifier's two terms now add to 0.39% at tt and slow_cold, under the 0.45% aimed at, and
-the npn13G2 array is the largest term left. Its area error is not removed by
-the ratio trim at 0 and 85 C, but at 27 C it is trimmed like the rest. The
-array stays at 8 + 64 units, because the trimmed thresholds of the sign-off
-samples already lie inside the +-20 mV target (see the datasheet) and every
-extra unit costs time in every macro transient.
+The amplifier's two terms added to 0.39%, under the 0.45% aimed at, and the
+npn13G2 array became the largest term. In one whole `.ci/run` (clean clone of
+commit 33e113d, drawn bandgap extracted) the untrimmed threshold of the 14 tt
+and slow_cold samples that had finished lay between 2.810 and 2.958 V, and
+their searches ended between codes 8 and 25. tt sample 1 was the worst die:
+untrimmed 2.810 V, trimmed 2.8955 V at 27 C and 2.8797 V at 85 C, 20.3 mV low.
+
+That design did not hold the rest of the specification, so the landed bandgap
+keeps its first amplifier. What failed, with the notes in doc/failures:
+
+- The pair's gate capacitance cost phase margin (48 degrees at tt), which a
+  14u x 14u Miller capacitor restored (bandgap-phase-margin-pair-capacitance).
+- The loop bench's operating point was not found without help
+  (bandgap-loop-operating-point).
+- After PD fell with AVDD33 under its threshold, RSTn was released at tt and
+  fast_hot (wake bench, 1.2 and 1.32 V on RSTn), because VBG now settled in
+  8.5 and 12.8 us, past the end of the start-up hold.
+- At slow_cold BOD12 pulsed for 9 us when AVDD33 stepped from 1.52 to 3.135 V
+  (bandgap-supply-step). A short class-A sink (2u/8u) cut the VBG excursion
+  from 21 to 9 mV and removed the pulse on the schematic, but was not run
+  through the wake bench before it was set back.
+- trimcode samples 7 and 10 at fast_hot stopped in ngspice during the
+  bandgap's start-up, and sample 9 with the short sink.
+
+The next attempt has to keep the start-up hold longer than the bandgap's
+settling at every corner, or settle the larger amplifier faster (a higher tail
+current, or a pair of 400 um2 at shorter length), and then grow the npn13G2
+array, which sets the trimmed drift, only as far as the +-20 mV target needs.
 
 ## Centring over the corners
 
@@ -66,6 +87,7 @@ Without mismatch, at TRIM = 10000, the untrimmed threshold sat at 2.9053 V
 (tt), 2.9183 V (slow_cold) and 2.8927 V (fast_hot) on the schematic, because
 VBG itself moves 0.8% between slow_cold and fast_hot. divider_avdd now has five
 fine units T in its upper section instead of six, which moves all three down by
-0.19% (2.8999 V at tt) and leaves each within 0.5% of 2.90 V. The own row
+0.19% (2.8999 V at tt) and leaves each within 0.5% of 2.90 V. These figures
+come from the first amplifier, which the landed design keeps. The own row
 untrimmed_nominal holds this figure within 1% at every corner in sign-off, and
 untrimmed_centred prints it against 0.5%.
