@@ -21,10 +21,12 @@ vtrim0 trim0 0 0
 xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 tc2 tc1 tc0
 + macro_fixture
 
+* Every rail is at 0 V at t = 0, so each run starts there (uic): KLU's operating
+* point search failed at slow_cold with the switched logic rail in the macro.
 .control
 set num_threads=1
 save v(rstn) i(vavdd) i(vdvdd)
-tran 0.1u 185u 0 50n
+tran 0.1u 185u 0 50n uic
 set wr_singlescale
 set wr_vecnames
 wrdata iq.txt v(rstn) i(vavdd) i(vdvdd)

@@ -26,12 +26,14 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 * Each run's step is at most a fiftieth of its ramp, so that a pulse on an
 * output is seen, and at most 0.1 us where the macro is up. The 1 ms ramp with
 * AVDD33 up stops at 0.7 V: above that the core logic has its full gain.
+* Every rail is at 0 V at t = 0, so each run starts there (uic): KLU's operating
+* point search failed at slow_cold with the switched logic rail in the macro.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 57u 0 20n
+tran 0.1u 57u 0 20n uic
 wrdata lowrail_1us.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam tfirst=100u
 alterparam ta=110u
@@ -39,14 +41,14 @@ alterparam tsecond=130u
 alterparam tramp=100u
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 255u 0 50n
+tran 0.1u 255u 0 50n uic
 wrdata lowrail_100us.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam tfirst=1m
 alterparam ta=2m
 alterparam tsecond=2m
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 1u 1006u 0 1u
+tran 1u 1006u 0 1u uic
 wrdata lowrail_1ms_avdd33_off.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 alterparam tfirst=0.1u
 alterparam dtop=0
@@ -56,7 +58,7 @@ alterparam tramp=1m
 alterparam dend=0.7
 reset
 save v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
-tran 0.1u 670u 0 0.1u
+tran 0.1u 670u 0 0.1u uic
 wrdata lowrail_1ms_avdd33_on.txt v(xf.avdd33) v(xf.dvdd12) v(pd) v(rstn) v(bod33) v(bod12)
 .endc
 .end

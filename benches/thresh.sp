@@ -27,10 +27,12 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 
 * A 50 ns step: longer steps reach the deglitch triggers' flips so far off
 * that a model returns NaN, and ngspice never recovers from that.
+* Every rail is at 0 V at t = 0, so each run starts there (uic): KLU's operating
+* point search failed at slow_cold with the switched logic rail in the macro.
 .control
 set num_threads=1
 save v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)
-tran 0.1u 158u 0 50n
+tran 0.1u 158u 0 50n uic
 set wr_singlescale
 set wr_vecnames
 wrdata thresh.txt v(xf.avdd33) v(xf.dvdd12) v(xf.xdut.cmp33) v(xf.xdut.cmp12)

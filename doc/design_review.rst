@@ -427,5 +427,7 @@ the hysteresis fault of divider_avdd is planted a second time against
 model_hysteresis. ``make trim`` runs on the extracted netlists of the drawn
 cells, as sign-off does.
 
-The whole run does not meet its CPU budget of 3 CPU-hours. doc/cpu_budget.md
-records where the time goes and what was tried.
+The whole run must finish within 90 minutes on this 8-core machine. The last
+complete one took 91 minutes with other work on the machine, so that budget is
+not shown to be met; doc/cpu_budget.md records where the time goes and what was
+tried.

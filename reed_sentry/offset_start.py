@@ -41,18 +41,20 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 * The input pair (20u/2u) has 1.0 mV sigma of threshold mismatch and the NMOS
 * mirror adds about 1.2 mV at the input, so 3 sigma is near 4.7 mV. The na
 * side is moved by +10 mV and then by -10 mV.
+* Every rail is at 0 V at t = 0, so each run starts there (uic): KLU's operating
+* point search failed at slow_cold with the switched logic rail in the macro.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 {plus}
 save v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.vbg)
-tran 0.1u 50u 0 50n
+tran 0.1u 50u 0 50n uic
 wrdata offset_plus.txt v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.vbg)
 reset
 {minus}
 save v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.vbg)
-tran 0.1u 50u 0 50n
+tran 0.1u 50u 0 50n uic
 wrdata offset_minus.txt v(xf.avdd33) v(xf.dvdd12) v(rstn) v(xf.xdut.vbg)
 .endc
 .end

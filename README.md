@@ -119,24 +119,28 @@ Figures from the sign-off run of commit 2746fe5 (signoff run of signoff/reed_sen
 
 That run is the whole `.ci/run` on a clean clone of commit 2746fe5, with
 ../shared beside it and an empty HOME: both configurations ended SIGNOFF PASS,
-with every planted fault caught (three in signoff/reed_sentry.toml, the layout
-fault in signoff/core.toml). It took 65 minutes on this 8-core machine and
-7.7 CPU-hours (user and system time of every process, as /usr/bin/time counts
-it) against a budget of 3 CPU-hours, which is not met (doc/cpu_budget.md). The
-longest single run was 9.3 minutes (a trim session at tt), within a third of
-its bench's 45 minutes.
+with every planted fault caught. It took 65 minutes on this 8-core machine and
+7.7 CPU-hours. The table has not been regenerated since: no whole run of the
+present revision has passed yet (doc/cpu_budget.md lists the runs).
 
-Two stretch rows, which gate nothing, are missed. The untrimmed threshold
-spreads from 2.799 to 3.082 V (11 of 36 samples outside +-3%); slow_cold
-sample 5 lies at the top, where the search ends at TCODE 00000, and its
-trimmed threshold reaches 2.941 V at 85 C, 2 mV inside the limit. A forced
-bandgap amplifier offset reaches VBG with a gain near 11 (offset_start), so
-the amplifier's mismatch is the likely cause; no attempt on it is recorded
-yet. The power-down current at fast_hot is 545 nA against 30 nA, of which
-426 nA is trim_sar's own gate netlist
-(doc/failures/power-down-leakage-fast-hot.md). Since that run the trim search
-sleeps on its switched rail, and the iq bench gives 6.1 nA at fast_hot and
-0.46 nA at tt; the tables above change with the next whole run.
+Since that run the trim search and its buffers sleep on a switched rail, so
+the power-down current is 0.46 nA at tt and 6.1 nA at fast_hot on the iq bench
+(signoff sim, extracted drawn core), which meets the 30 nA stretch row. The
+divider_avdd lost one fine unit, which centres the untrimmed threshold over
+the corners (thresh bench, extracted drawn core: 2.900 V at tt and 2.887 V at
+fast_hot in the whole run at 27f36e3, 2.913 V at slow_cold in a signoff sim
+run after it), and a second planted circuit fault (Rptat units drawn
+51.6 um long in the schematic and the layout) is caught by the own row
+untrimmed_nominal.
+
+The untrimmed threshold still spreads 2.8% sigma at tt, set by the bandgap
+amplifier's offset (doc/bandgap_spread.md). In the last whole run that reached
+the trim bench (commit 27f36e3) the 36 samples ended their searches between
+codes 0 and 25, with the three samples 5 at code 0, and the untrimmed threshold
+spread from 2.802 to 3.081 V. slow_cold sample 5 is trimmed to 2.940 V at
+85 C, 2.5 mV inside the limit. A larger amplifier cut the
+spread to 0.9% on the schematic but released RSTn on a low rail after PD, so
+it was set back, and the amplifier stays on the pending list.
 
 The model rows compare the Verilog-A model with the same transistor netlists:
 the model's threshold sits 0.6 to 0.9 mV below the transistors' at the three

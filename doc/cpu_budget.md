@@ -1,13 +1,66 @@
 # Where the sign-off time goes
 
-The whole `.ci/run` is budgeted at 3 CPU-hours. It does not meet that. The
-whole run at commit 2746fe5 (drawn cells extracted, KLU, with the model,
-sar_bench and sar_flow benches) took 65 minutes and 7.7 CPU-hours on this
-8-core machine; its 36 trim sessions ran for 5.0 hours between them (8 runs at
-once), and the longest single run was 9.3 minutes. The run before the model
-and the logic benches (commit 3a44ff9) took 70 minutes and 8.1 CPU-hours on a
-more loaded machine. This note records where the time goes and what was
-tried, so that the next change starts from figures.
+The whole `.ci/run` must finish in 90 minutes on this 8-core machine, with no
+single run over 15 minutes and each bench's longest run within a third of its
+`minutes`. The trim sessions set the run: 36 of them, one ngspice session a
+mismatch sample, take two thirds of the CPU time.
+
+## Whole runs
+
+| Commit | Wall | CPU (user + system) | Verdict | Notes |
+|---|---|---|---|---|
+| 2746fe5 | 65 min | 7.7 h | PASS, PASS | first release, idle machine |
+| a95c3c5 | 75 min | 8.8 h | PASS, PASS | machine with other load |
+| 33e113d | 91 min | 10.2 h | core PASS, reed_sentry FAIL | larger bandgap amplifier and the switched logic rail; design runs of our own shared the machine for about half of it |
+| 27f36e3 | stopped by hand after 76 min | not taken | core PASS, reed_sentry not finished | first amplifier again; five benches had already stopped at slow_cold (initial operating point) |
+
+Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
+clean clone with ../shared beside it and an empty HOME.
+
+## Run time by bench
+
+Each run is one single-threaded ngspice (or one tool) on its own core, so its
+wall time from its command file to its log is close to its CPU time. The sums
+below come from the run folders of the whole run at 33e113d, where every bench
+and fault ran (eight at once, plus some design runs of our own for about half
+of the run).
+
+| Bench or fault | Runs | Sum (s) | Longest (s) |
+|---|---|---|---|
+| trim | 36 | 24,286 | 794 (slow_cold sample 12) |
+| trimcode | 36 | 2,016 | 63 |
+| wake | 3 | 1,703 | 594 |
+| lowrail | 3 | 1,593 | 583 |
+| sim | 3 | 1,358 | 674 (slow_cold stopped at its start) |
+| model | 3 | 835 | 301 |
+| fault rptat_length (thresh) | 3 | 787 | 303 |
+| fault hysteresis_count (thresh) | 3 | 769 | 292 |
+| thresh | 3 | 695 | 247 |
+| fault hysteresis_count_model (model) | 3 | 659 | 221 |
+| detect | 3 | 612 | 235 |
+| iq | 3 | 579 | 240 |
+| offset_start | 3 | 559 | 215 |
+| ramp | 3 | 449 | 165 |
+| sar_flow | 1 | 203 | 203 |
+| sar_bench | 1 | 34 | 34 |
+| fault search_sync (sar_bench) | 1 | 27 | 27 |
+| loop | 3 | 23 | 11 |
+| core.toml: bandgap, ladder, comparator, layout fault, DRC | 36 each | 2,356 | 46 |
+
+The sum of every run is 39,500 s (11.0 CPU-hours counted this way, against
+10.2 from /usr/bin/time, because the runs slowed each other). The longest run,
+a trim session at 13.2 minutes, is within a third of trim's 45 minutes but
+near the 15-minute ceiling. A trim session took 11 to 13 minutes with eight at
+once, against 8 to 10 minutes in the first release. That growth was not
+traced; the switched logic rail, its header and its delay node are the parts
+that every power-up gained.
+
+The budget is not met. The new planted fault on thresh costs 13 CPU-minutes,
+and the trim sessions grew. What costs most is the fourth power-up of each tt
+trim session (the DVDD12 and untrimmed passes at 27 C, about 150 s a sample)
+and the trim sessions' power-ups in general; folding the tt passes into the
+search run needs the fused code to reach TRIM inside one transient, which the
+bench cannot do with fixed sources.
 
 ## Cost of one time point
 
