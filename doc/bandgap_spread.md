@@ -36,7 +36,9 @@ The mirror dominated, because its threshold mismatch (8 um2 a device) reaches
 the input scaled by gm_n/gm_p. The terms add to 1.7% in quadrature while all
 of them together gave 2.4 to 2.5%, so they do not add quite independently (the
 mirror term also moved the mean by 8 mV). The sign-off run of the first release
-saw 2.8% over its 12 samples at tt.
+saw 2.8% over its 12 samples at tt, and the whole run at commit 27f36e3, with
+the centred divider below, 2.83% at tt, 2.76% at slow_cold and 2.96% at
+fast_hot (extracted drawn core).
 
 ## A second amplifier, tried and set back
 
