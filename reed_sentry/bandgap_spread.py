@@ -71,17 +71,20 @@ def term_variant(lines, term, pattern):
     return out
 
 
+# supply, PD falling at 10 us, and the bias cell with the rest of the macro's gate load
+BIAS = ["vsup sup 0 pwl(0 0 5u {vdd})", "rsup sup avdd33 10", "cdec avdd33 0 10p",
+        "vpd pdl 0 pwl(0 1 10u 1 10.005u 0)",
+        "bpd pd_src 0 v=v(avdd33)*v(pdl)", "bpdb pdb_src 0 v=v(avdd33)*(1-v(pdl))",
+        "rpd pd_src pd33 1k", "rpdb pdb_src pdb33 1k",
+        "xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias",
+        "xpl pl_drain vbp avdd33 avdd33 sg13_hv_pmos w=4u l=4u ng=1 m=10", "vpl pl_drain 0 0",
+        "xnl nl_drain vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10", "vnl nl_drain 0 0.8"]
+
+
 def spread_deck(term, settings, seed):
     lines = [f"bandgap spread, {term} term, {COPIES} copies",
              ".include header.spi", ".include cells.spice", ".include variants.spice",
-             f".option seed={seed}",
-             "vsup sup 0 pwl(0 0 5u {vdd})", "rsup sup avdd33 10", "cdec avdd33 0 10p",
-             "vpd pdl 0 pwl(0 1 10u 1 10.005u 0)",
-             "bpd pd_src 0 v=v(avdd33)*v(pdl)", "bpdb pdb_src 0 v=v(avdd33)*(1-v(pdl))",
-             "rpd pd_src pd33 1k", "rpdb pdb_src pdb33 1k",
-             "xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias",
-             "xpl pl_drain vbp avdd33 avdd33 sg13_hv_pmos w=4u l=4u ng=1 m=10", "vpl pl_drain 0 0",
-             "xnl nl_drain vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10", "vnl nl_drain 0 0.8"]
+             f".option seed={seed}"] + BIAS
     for copy in range(COPIES):
         lines += [f"xbg{copy} avdd33 0 pd33 pdb33 vbp vbg{copy} amp{copy} amp{copy} bandgap_{term}",
                   f"rl{copy} vbg{copy} 0 {LADDER_LOAD}"]
@@ -95,14 +98,7 @@ def spread_deck(term, settings, seed):
 
 def gain_deck():
     lines = ["bandgap gain from the amplifier's offset to VBG",
-             ".include header.spi", ".include cells.spice",
-             "vsup sup 0 pwl(0 0 5u {vdd})", "rsup sup avdd33 10", "cdec avdd33 0 10p",
-             "vpd pdl 0 pwl(0 1 10u 1 10.005u 0)",
-             "bpd pd_src 0 v=v(avdd33)*v(pdl)", "bpdb pdb_src 0 v=v(avdd33)*(1-v(pdl))",
-             "rpd pd_src pd33 1k", "rpdb pdb_src pdb33 1k",
-             "xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias",
-             "xpl pl_drain vbp avdd33 avdd33 sg13_hv_pmos w=4u l=4u ng=1 m=10", "vpl pl_drain 0 0",
-             "xnl nl_drain vbn 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=10", "vnl nl_drain 0 0.8",
+             ".include header.spi", ".include cells.spice"] + BIAS + [
              "xbg avdd33 0 pd33 pdb33 vbp vbg amp amp bandgap", f"rl vbg 0 {LADDER_LOAD}",
              ".option method=gear reltol=1e-4", ".control", "set num_threads=1", "save v(vbg)"]
     for sign, name in ((0, "zero"), (1, "plus"), (-1, "minus")):
