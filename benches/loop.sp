@@ -35,6 +35,11 @@ rbot tap 0 1meg
 xcmp33 avdd33 0 vbp vbn tap tap vref 0 0 out33 comparator
 xcmp12 avdd33 0 vbp vbn tap tap vref 0 0 out12 comparator
 
+* KLU found no operating point with the 40u/4u pair and the long mirror at tt
+* and slow_cold, and its transient fallback settled in the zero-current state.
+* Sparse 1.3 finds it by gmin stepping.
+.option sparse
+
 .control
 set num_threads=1
 op

@@ -29,9 +29,9 @@ C {lab_pin.sym} 20 -370 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 sig_type=std_logic lab=AVDD33}
 T {4 bias units, 1 uA tail} 40 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -150 -250 0 0 {name=Mp1
-l=2u
-w=20u
-ng=1
+l=4u
+w=60u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -42,9 +42,9 @@ C {lab_pin.sym} -130 -220 0 0 {name=l7 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -250 0 0 {name=l8 sig_type=std_logic lab=tail}
 T {weak inversion: Vsg near 0.63 V at slow_cold leaves the tail 0.2 V at AVDD33 = 1.5 V} -110 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 150 -250 0 0 {name=Mp2
-l=2u
-w=20u
-ng=1
+l=4u
+w=60u
+ng=4
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -53,9 +53,9 @@ C {lab_pin.sym} 170 -280 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 -250 0 0 {name=l10 sig_type=std_logic lab=na}
 C {lab_pin.sym} 170 -220 0 0 {name=l11 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 170 -250 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {400 um2 pair: offset x (1 + R1/Rptat) lands on VBG} 190 -270 0 0 0.2 0.2 {}
+T {240 um2 a device, four fingers in common centroid: its offset times 10 reaches VBG, 0.29% sigma} 190 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
-l=4u
+l=24u
 w=2u
 ng=1
 m=1
@@ -66,9 +66,9 @@ C {lab_pin.sym} -130 -130 0 0 {name=l13 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -170 -100 0 0 {name=l14 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -70 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {mirror load, NMOS bias unit} -110 -120 0 0 0.2 0.2 {}
+T {long mirror, 48 um2: gm near a quarter of the pair's, so its offset counts 0.3% sigma on VBG} -110 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -100 0 0 {name=Mn2
-l=4u
+l=24u
 w=2u
 ng=1
 m=1
@@ -79,7 +79,7 @@ C {lab_pin.sym} 170 -130 0 0 {name=l17 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 130 -100 0 0 {name=l18 sig_type=std_logic lab=xd}
 C {lab_pin.sym} 170 -70 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 -100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {mirror load, NMOS bias unit} 190 -120 0 0 0.2 0.2 {}
+T {matched to Mn1} 190 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -400 0 0 {name=Mload
 l=4u
 w=4u
@@ -105,7 +105,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {class-A sink, 2x Mn2 so that it sinks 0.5 uA with x at the xd level} 540 -120 0 0 0.2 0.2 {}
+T {class-A sink, short for gm at the output pole: x rests 0.2 to 0.3 V under xd, which the long mirror barely feels} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
 w=7u

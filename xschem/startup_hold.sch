@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l16 sig_type=std_logic lab=AVDD33}
 T {unit size} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 -400 0 0 {name=CT
-w=16e-6
-l=16e-6
+w=20e-6
+l=20e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
