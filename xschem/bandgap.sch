@@ -56,7 +56,7 @@ C {lab_pin.sym} 170 -250 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {240 um2 a device, four fingers in common centroid: its offset times 10 reaches VBG, 0.29% sigma} 190 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
 l=24u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -66,10 +66,10 @@ C {lab_pin.sym} -130 -130 0 0 {name=l13 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -170 -100 0 0 {name=l14 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -70 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {long mirror, 48 um2: gm near a quarter of the pair's, so its offset counts 0.3% sigma on VBG} -110 -120 0 0 0.2 0.2 {}
+T {long mirror, 72 um2: gm a quarter of the pair's, so its offset counts 0.27% sigma on VBG. W/L 1/8 keeps its gate near 0.85 V, leaving the pair 0.18 V at fast_hot} -110 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -100 0 0 {name=Mn2
 l=24u
-w=2u
+w=3u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -94,10 +94,10 @@ C {lab_pin.sym} 520 -370 0 0 {name=l23 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 520 -400 0 0 {name=l24 sig_type=std_logic lab=AVDD33}
 T {14 bias units: branches 2.0 uA, ladder 0.5 uA and the output sink's share} 540 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=Mout
-l=4u
+l=8u
 w=2u
 ng=1
-m=2
+m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -105,7 +105,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {class-A sink, short for gm at the output pole: x rests 0.2 to 0.3 V under xd, which the long mirror barely feels} 540 -120 0 0 0.2 0.2 {}
+T {class-A sink, twice the mirror's W/L at twice its current, so x rests at the xd level and adds no systematic offset} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
 w=7u

@@ -59,14 +59,14 @@ C {devices/lab_pin.sym} 900 -370 0 0 {name=l15 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 900 -400 0 0 {name=l16 sig_type=std_logic lab=AVDD33}
 T {unit size} 920 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 -400 0 0 {name=CT
-w=20e-6
-l=20e-6
+w=18e-6
+l=18e-6
 m=1
 model=cap_cmim
 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 -430 0 0 {name=l17 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1140 -370 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {16u x 16u, 0.38 pF: about 10 us to the inverter threshold at IU/4} 1180 -360 0 0 0.2 0.2 {}
+T {18u x 18u, 0.49 pF: the hold must outlast VREF settling to 0.2% behind the ladder at fast_hot, and wake-up stays near 12 us at slow_cold} 1180 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -400 0 0 {name=MT5
 w=0.5u
 l=0.5u
