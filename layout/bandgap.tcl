@@ -60,10 +60,10 @@ proc device {type args} {
 }
 set cell_load [device sg13_hv_pmos w 4 l 4 nf 14 topc 0 botc 1]
 set cell_tail [device sg13_hv_pmos w 4 l 4 nf 4 topc 0 botc 1]
-set cell_pair [device sg13_hv_pmos w 10 l 2 nf 4 topc 1 botc 1]
+set cell_pair [device sg13_hv_pmos w 15 l 4 nf 8 topc 1 botc 1]
 set cell_pu   [device sg13_hv_pmos w 0.3 l 20 nf 1 topc 1 botc 0]
 set cell_pre  [device sg13_hv_pmos w 1 l 0.5 nf 1 topc 1 botc 0]
-set cell_mirr [device sg13_hv_nmos w 1 l 4 nf 4 topc 1 botc 0]
+set cell_mirr [device sg13_hv_nmos w 1 l 24 nf 4 topc 1 botc 0]
 set cell_out  [device sg13_hv_nmos w 2 l 4 nf 2 topc 1 botc 0]
 set cell_sd   [device sg13_hv_nmos w 0.3 l 8 nf 1 topc 1 botc 0]
 set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
@@ -260,10 +260,13 @@ via via2 [rx 34] $y_nq
 via via2 [rx 33] $y_na
 
 # ---------------------------------------------------------------------------
-# Lower band: NMOS, input pair, XMpu and XMpre
+# Lower band: input pair, small NMOS, XMpu and XMpre
 # ---------------------------------------------------------------------------
 
 set yn 72.5
+set column_bottom [expr {$yn - 0.4}]
+set y_strap [expr {$yn + 1.5}]
+set y_tail  71.3
 set y_vss   70.7
 set y_amp   70.1
 set y_xd    69.5
@@ -281,47 +284,37 @@ proc raise {x y_from y_to} {
     vwire metal2 $x $y_from $y_to
 }
 
-# Input pair: fingers 0 and 3 are XMp1 (gate nb, drain xd), fingers 1 and 2 XMp2
-set xp 88.0
-set yp 71.5
+# Input pair, fingers ABBAABBA: A is XMp1 (gate nb, drain xd), B is XMp2
+# (gate na, drain AMP). Columns 0, 4 and 8 are xd, 2 and 6 AMP, the odd ones tail.
+set xp 79.25
+set yp 74.0
 place $cell_pair $xp $yp
-foreach dx {-4.76 4.76} { via via2 [expr {$xp + $dx}] $y_xd }
-foreach dx {-2.38 2.38} { via via2 [expr {$xp + $dx}] $y_low }
-via via2 $xp $y_amp
+proc pair_column {k} { global xp; expr {$xp - 17.52 + 4.38 * $k} }
+proc pair_gate {k} { global xp; expr {$xp - 15.33 + 4.38 * $k} }
+foreach k {0 4 8} { via via2 [pair_column $k] $y_xd }
+foreach k {2 6} { via via2 [pair_column $k] $y_amp }
+foreach k {1 3 5 7} { via via2 [pair_column $k] $y_tail }
 set y_na_gate 65.7
-set y_nb_gate 77.3
-foreach dx {-1.19 1.19} { raise [expr {$xp + $dx}] [expr {$yp - 5.22}] $y_na_gate }
-foreach dx {-3.57 3.57} { raise [expr {$xp + $dx}] [expr {$yp + 5.22}] $y_nb_gate }
-hwire metal2 [expr {$xp - 1.19}] [rx 33] $y_na_gate
-hwire metal2 [expr {$xp - 3.57}] [rx 32] $y_nb_gate
+set y_nb_gate [expr {$yp + 8.3}]
+foreach k {1 2 5 6} { raise [pair_gate $k] [expr {$yp - 7.72}] $y_na_gate }
+foreach k {0 3 4 7} { raise [pair_gate $k] [expr {$yp + 7.72}] $y_nb_gate }
+hwire metal2 [pair_gate 1] [rx 33] $y_na_gate
+hwire metal2 [pair_gate 0] [rx 32] $y_nb_gate
 vwire metal3 [rx 33] [top_y 33] $y_na_gate
 via via2 [rx 33] $y_na_gate
 vwire metal3 [rx 32] [top_y 32] $y_nb_gate
 via via2 [rx 32] $y_nb_gate
 
-# Pair well tie on tail
-rect nwell 82.47 65.88 96.02 77.12
-tie hvnsd hvnsc 94.4 67.0 95.4 76.0
+# Pair well, tied on tail along its top edge so that every finger is within 20 um
+# of the tie. The 1.5 um gap keeps the two ThickGateOx shapes apart.
+rect nwell 60.96 65.88 97.54 84.62
+tie hvnsd hvnsc 61.75 83.0 96.75 84.0
 set x_tail 94.9
-stack $x_tail $y_low 1 4
-
-# NMOS mirror: fingers 0 and 3 are XMn1 (drain xd), fingers 1 and 2 XMn2
-set xm 72.0
-place_centred $cell_mirr $xm $yn -1
-set column_bottom [expr {$yn - 0.4}]
-foreach dx {-8.76 8.76} { drop [expr {$xm + $dx}] $column_bottom $y_xd }
-foreach dx {-4.38 4.38} { drop [expr {$xm + $dx}] $column_bottom $y_vss }
-drop $xm $column_bottom $y_amp
-set y_strap [expr {$yn + 1.5}]
-foreach dx {-6.57 -2.19 2.19 6.57} { raise [expr {$xm + $dx}] [expr {$yn + 0.72}] $y_strap }
-hwire metal2 [expr {$xm - 6.57}] [expr {$xm + 6.57}] $y_strap
-set x_xd [expr {$xm - 6.57}]
-stack $x_xd $y_strap 2 4
-vwire metal4 $x_xd $y_xd $y_strap
-via via3 $x_xd $y_xd
+stack $x_tail 83.5 1 4
+via via3 $x_tail $y_tail
 
 # XMsu
-set xu 60.5
+set xu 59.2
 place_centred $cell_su $xu $yn -1
 drop [expr {$xu - 0.69}] $column_bottom $y_amp
 drop [expr {$xu + 0.69}] $column_bottom $y_vss
@@ -331,7 +324,7 @@ vwire metal4 $xu $y_start $y_strap
 via via3 $xu $y_start
 
 # XMpd
-set xd 57.0
+set xd 56.3
 place_centred $cell_pd $xd $yn -1
 drop [expr {$xd - 0.44}] $column_bottom $y_vbg
 drop [expr {$xd + 0.44}] $column_bottom $y_vss
@@ -381,16 +374,16 @@ vwire metal1 [expr {$xpu + 10.19}] 70.3 [expr {$yn - 0.3}]
 
 # Lower band buses
 set x_amp_link 58.0
-hwire metal3 [expr {$xs + 4.19}] [expr {$xm + 4.38}] $y_vss
-hwire metal3 $x_amp_link $xp $y_amp
-hwire metal3 [expr {$xm - 8.76}] [expr {$xp + 4.76}] $y_xd
+hwire metal3 [expr {$xs + 4.19}] [cx 10] $y_vss
+hwire metal3 $x_amp_link [pair_column 6] $y_amp
+hwire metal3 [pair_column 0] [pair_column 8] $y_xd
 hwire metal3 $xs $x_vbg $y_vbg
 hwire metal3 [expr {$xpu - 10.19}] $xu $y_start
 hwire metal3 2.8 [expr {$xpre + 0.44}] $y_low
-hwire metal3 [expr {$xp - 2.38}] $x_tail $y_low
+hwire metal3 [pair_column 1] $x_tail $y_tail
 vwire metal3 $x_vbg [top_y 2] $y_vbg
 
-# VSS from the array columns up to the NMOS bus
+# VSS from the array columns up to the lower bus
 foreach i {7 8 9 10} {
     set x [cx $i]
     via via3 $x [expr {$array_top - 0.3}]
@@ -402,14 +395,14 @@ foreach i {7 8 9 10} {
 # Upper band: XMload and XMtail in the AVDD33 well
 # ---------------------------------------------------------------------------
 
-set yl 82.0
+set yl 89.2
 set xl 34.0
 set xt 78.0
 place_centred $cell_load $xl $yl 1
 place_centred $cell_tail $xt $yl 1
-set y_top_vbg  84.9
-set y_top_avdd 85.5
-set y_top_tail 86.1
+set y_top_vbg  [expr {$yl + 2.9}]
+set y_top_avdd [expr {$yl + 3.5}]
+set y_top_tail [expr {$yl + 4.1}]
 set column_top [expr {$yl + 1.9}]
 
 proc lift {x y_from y_bus} {
@@ -434,7 +427,7 @@ for {set k 0} {$k <= 4} {incr k} {
 }
 
 # VBP gate strap under both devices, fed from XMpu's gate
-set y_vbp 79.2
+set y_vbp [expr {$yl - 2.8}]
 for {set k 0} {$k < 14} {incr k} {
     raise [expr {$xl - 28.47 + 4.38 * $k}] [expr {$yl - 2.22}] $y_vbp
 }
@@ -446,12 +439,12 @@ raise $xpu [expr {$yn + 0.37}] $y_vbp
 pin VBP metal2 [expr {$xpu - 0.15}] [expr {$y_vbp - 0.15}] [expr {$xpu + 0.15}] [expr {$y_vbp + 0.15}]
 
 # Well and its tie strip
-rect nwell 2.57 79.38 87.53 86.2
-tie hvnsd hvnsc 3.3 84.55 86.8 85.55
+rect nwell 2.57 [expr {$yl - 2.62}] 87.53 [expr {$yl + 4.2}]
+tie hvnsd hvnsc 3.3 [expr {$yl + 2.55}] 86.8 [expr {$yl + 3.55}]
 for {set k 0} {$k < 14} {incr k 2} {
     set x [expr {$xl - 28.47 + 4.38 * $k}]
-    via via1 $x 85.15
-    rect metal2 [expr {$x - 0.15}] 85.0 [expr {$x + 0.15}] 85.65
+    via via1 $x [expr {$yl + 3.15}]
+    rect metal2 [expr {$x - 0.15}] [expr {$yl + 3.0}] [expr {$x + 0.15}] [expr {$yl + 3.65}]
     via via2 $x $y_top_avdd
 }
 
@@ -465,11 +458,53 @@ via via3 $x_avdd $y_low
 vwire metal4 $x_avdd $y_low $y_top_avdd
 via via3 $x_avdd $y_top_avdd
 via via3 $x_tail $y_top_tail
-vwire metal4 $x_tail $y_low $y_top_tail
+vwire metal4 $x_tail $y_tail $y_top_tail
 set x_vbg_link 55.0
 via via3 $x_vbg_link $y_vbg
 vwire metal4 $x_vbg_link $y_vbg $y_top_vbg
 via via3 $x_vbg_link $y_top_vbg
+
+# ---------------------------------------------------------------------------
+# NMOS mirror along the top: fingers 0 and 3 are XMn1, 1 and 2 XMn2
+# ---------------------------------------------------------------------------
+
+# All four gates and the two outer drains are xd, the inner columns VSS and the
+# centre column AMP.
+set xm 50.86
+set ym [expr {$yl + 6.3}]
+set y_mirror_vss [expr {$yl + 4.7}]
+set y_mirror_amp [expr {$yl + 5.3}]
+set y_mirror_gate [expr {$ym + 0.72}]
+place_centred $cell_mirr $xm $ym -1
+set mirror_bottom [expr {$ym - 0.4}]
+
+# xd: gate strap on Metal3, outer drains bridged to their gate pads
+foreach dx {-36.57 -12.19 12.19 36.57} { via via2 [expr {$xm + $dx}] $y_mirror_gate }
+hwire metal3 [expr {$xm - 36.57}] [expr {$xm + 36.57}] $y_mirror_gate
+rect metal2 [expr {$xm - 48.86}] [expr {$ym + 0.3}] [expr {$xm - 48.2}] [expr {$ym + 0.865}]
+rect metal2 [expr {$xm + 48.2}] [expr {$ym + 0.3}] [expr {$xm + 48.86}] [expr {$ym + 0.865}]
+set x_xd $xp
+via via3 $x_xd $y_mirror_gate
+vwire metal4 $x_xd $y_xd $y_mirror_gate
+via via3 $x_xd $y_xd
+
+# Substrate tie on VSS under the mirror tracks
+tie psd psc 2.0 [expr {$yl + 4.5}] 99.7 [expr {$yl + 5.2}]
+
+# VSS: inner columns to the tie and down the array's first VSS column
+foreach dx {-24.38 24.38} {
+    drop [expr {$xm + $dx}] $mirror_bottom $y_mirror_vss
+    via via1 [expr {$xm + $dx}] [expr {$yl + 4.85}]
+}
+hwire metal3 [expr {$xm - 24.38}] [expr {$xm + 24.38}] $y_mirror_vss
+set x_vss_link [cx 7]
+via via3 $x_vss_link $y_mirror_vss
+vwire metal4 $x_vss_link $y_vss $y_mirror_vss
+
+# AMP: centre column over to the Miller capacitor's link
+drop $xm $mirror_bottom $y_mirror_amp
+hwire metal3 $xm $x_amp_link $y_mirror_amp
+via via3 $x_amp_link $y_mirror_amp
 
 # ---------------------------------------------------------------------------
 # Miller capacitor over the lower band, top plate on AMP
@@ -486,7 +521,7 @@ rect metal6 [expr {$xc + 3.0}] [expr {$y_amp_land - 1.0}] [expr {$x_amp_link + 1
 rect metal5 [expr {$x_amp_link - 0.5}] [expr {$y_amp_land - 0.5}] [expr {$x_amp_link + 0.5}] [expr {$y_amp_land + 0.5}]
 via via5 $x_amp_link $y_amp_land 0.31
 via via4 $x_amp_link $y_amp_land
-vwire metal4 $x_amp_link $y_amp $y_amp_land
+vwire metal4 $x_amp_link $y_amp $y_mirror_amp
 via via3 $x_amp_link $y_amp
 
 # ---------------------------------------------------------------------------
