@@ -63,8 +63,8 @@ set cell_tail [device sg13_hv_pmos w 4 l 4 nf 4 topc 0 botc 1]
 set cell_pair [device sg13_hv_pmos w 15 l 4 nf 8 topc 1 botc 1]
 set cell_pu   [device sg13_hv_pmos w 0.3 l 20 nf 1 topc 1 botc 0]
 set cell_pre  [device sg13_hv_pmos w 1 l 0.5 nf 1 topc 1 botc 0]
-set cell_mirr [device sg13_hv_nmos w 1 l 24 nf 4 topc 1 botc 0]
-set cell_out  [device sg13_hv_nmos w 2 l 4 nf 2 topc 1 botc 0]
+set cell_mirr [device sg13_hv_nmos w 1.5 l 24 nf 4 topc 1 botc 0]
+set cell_out  [device sg13_hv_nmos w 2 l 8 nf 1 topc 1 botc 0]
 set cell_sd   [device sg13_hv_nmos w 0.3 l 8 nf 1 topc 1 botc 0]
 set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set cell_pd   [device sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
@@ -335,10 +335,10 @@ pin PD33 metal2 [expr {$xd - 0.15}] [expr {$y_strap - 0.15}] [expr {$xd + 0.15}]
 set xo 49.0
 place_centred $cell_out $xo $yn -1
 set out_bottom [expr {$yn - 0.9}]
-foreach dx {-4.38 4.38} { drop [expr {$xo + $dx}] $out_bottom $y_vbg }
-drop $xo $out_bottom $y_vss
+drop [expr {$xo - 4.19}] $out_bottom $y_vbg
+drop [expr {$xo + 4.19}] $out_bottom $y_vss
 set y_gate_strap [expr {$yn + 2.0}]
-foreach dx {-2.19 2.19} { raise [expr {$xo + $dx}] [expr {$yn + 1.22}] $y_gate_strap }
+raise $xo [expr {$yn + 1.22}] $y_gate_strap
 pin GATE metal2 [expr {$xo - 2.34}] [expr {$y_gate_strap - 0.15}] [expr {$xo + 2.34}] [expr {$y_gate_strap + 0.15}]
 
 # XMsd, with extra Metal1 on its narrow columns for the area rule
@@ -471,18 +471,18 @@ via via3 $x_vbg_link $y_top_vbg
 # All four gates and the two outer drains are xd, the inner columns VSS and the
 # centre column AMP.
 set xm 50.86
-set ym [expr {$yl + 6.3}]
+set ym [expr {$yl + 6.55}]
 set y_mirror_vss [expr {$yl + 4.7}]
 set y_mirror_amp [expr {$yl + 5.3}]
-set y_mirror_gate [expr {$ym + 0.72}]
+set y_mirror_gate [expr {$ym + 0.97}]
 place_centred $cell_mirr $xm $ym -1
-set mirror_bottom [expr {$ym - 0.4}]
+set mirror_bottom [expr {$ym - 0.65}]
 
 # xd: gate strap on Metal3, outer drains bridged to their gate pads
 foreach dx {-36.57 -12.19 12.19 36.57} { via via2 [expr {$xm + $dx}] $y_mirror_gate }
 hwire metal3 [expr {$xm - 36.57}] [expr {$xm + 36.57}] $y_mirror_gate
-rect metal2 [expr {$xm - 48.86}] [expr {$ym + 0.3}] [expr {$xm - 48.2}] [expr {$ym + 0.865}]
-rect metal2 [expr {$xm + 48.2}] [expr {$ym + 0.3}] [expr {$xm + 48.86}] [expr {$ym + 0.865}]
+rect metal2 [expr {$xm - 48.86}] [expr {$ym + 0.55}] [expr {$xm - 48.2}] [expr {$ym + 1.115}]
+rect metal2 [expr {$xm + 48.2}] [expr {$ym + 0.55}] [expr {$xm + 48.86}] [expr {$ym + 1.115}]
 set x_xd $xp
 via via3 $x_xd $y_mirror_gate
 vwire metal4 $x_xd $y_xd $y_mirror_gate

@@ -57,7 +57,7 @@ T {240 um2 a device, four fingers in common centroid: its offset times 10 reache
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
 l=24u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -70,7 +70,7 @@ T {long mirror, 72 um2: gm a quarter of the pair's, so its offset counts 0.27% s
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -100 0 0 {name=Mn2
 l=24u
 w=3u
-ng=1
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
