@@ -409,16 +409,20 @@ the part; those parts are on the pending list.
        slow_cold sample 5 ended its search at 00000 and trimmed to 2.941 V at
        85 C, 2 mV inside the limit.
      - serious
-     - Open. A 400 um2 pair with a 4u/32u mirror cut the amplifier's share
-       from 2.5% to 0.39% sigma (make spread), but it settled too slowly for
-       the start-up hold and released RSTn on a low rail after PD at tt and
-       fast_hot, so it was set back (doc/bandgap_spread.md). divider_avdd
-       lost one fine unit, which centres the untrimmed threshold over the
+     - The pair is 60u/4u (240 um2 a device) and the mirror 3u/24u, with
+       the class-A sink at twice the mirror's W/L. On the schematic the
+       amplifier's share fell from 2.5% to 0.51% sigma at tt and the whole
+       bandgap from 2.47% to 0.99% (make spread); the npn13G2 array, now the
+       largest term, stays at 8 + 64. A first attempt with a 400 um2 pair
+       and a 4u/32u mirror was set back (doc/bandgap_spread.md). The larger
+       pair needed a longer start-up hold (startup_hold timer 18u x 18u),
+       because VREF settled after the hold at fast_hot. divider_avdd lost
+       one fine unit, which centres the untrimmed threshold over the
        corners.
      - trim bench at every corner with 12 samples: untrimmed_fall and
        trim_code_margin (printed), the trimmed rows; thresh bench, row
        untrimmed_nominal and its planted fault (Rptat units drawn 51.6 um);
-       the pending list until the amplifier is done.
+       wake bench, row wake_low_rail_held, for the hold.
 
 The Verilog-A model has rows of its own on its threshold and hysteresis
 (model_threshold and model_hysteresis), because a fault in a block moves the

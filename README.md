@@ -49,7 +49,7 @@ loads), and every other cell from its schematic.
 
 | Cell | Size (um) | Area (um2) | Plot |
 |---|---|---|---|
-| bandgap | 100.4 x 85.6 | 8588 | doc/plots/bandgap_layout.png |
+| bandgap | 100.4 x 96.2 | 9654 | doc/plots/bandgap_layout.png |
 | trim_ladder | 183.6 x 74.6 | 13694 | doc/plots/trim_ladder_layout.png |
 | comparator | 83.3 x 17.6 | 1466 | doc/plots/comparator_layout.png |
 

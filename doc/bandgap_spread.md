@@ -12,8 +12,9 @@ mismatch, which gives the gain from the amplifier's input offset to VBG.
 
 ## Gain from the amplifier's offset
 
-The gain is 9.98 at tt and 9.99 at slow_cold with the first amplifier, and
-10.05 at tt and 10.07 at slow_cold with the second. It is close to 1 + R1/Rptat = 8.9 plus the change
+The gain is 9.98 at tt and 9.99 at slow_cold with the first amplifier,
+10.05 and 10.07 with the second, and 10.04 and 10.06 with the landed one. It
+is close to 1 + R1/Rptat = 8.9 plus the change
 of the npn8 side's VBE with its current, so a 1 mV offset moves the threshold
 by about 1%.
 
@@ -78,10 +79,52 @@ keeps its first amplifier. What failed, with the notes in doc/failures:
 - trimcode samples 7 and 10 at fast_hot stopped in ngspice during the
   bandgap's start-up, and sample 9 with the short sink.
 
-The next attempt has to keep the start-up hold longer than the bandgap's
-settling at every corner, or settle the larger amplifier faster (a higher tail
-current, or a pair of 400 um2 at shorter length), and then grow the npn13G2
-array, which sets the trimmed drift, only as far as the +-20 mV target needs.
+That attempt showed what the next one had to keep: the mirror's gate
+capacitance small enough for the loop to stay near 1 MHz, and the start-up
+hold longer than VREF's settling at every corner.
+
+## The landed amplifier
+
+The amplifier now has a 60u/4u input pair (240 um2 a device, four 15 um
+fingers each in one ABBAABBA row) and a 3u/24u mirror (72 um2, two 1.5 um
+fingers each, ABBA). The tail stays at 1 uA, so the pair is in weak inversion
+with gm near 9 uS, and the mirror's gm is about a quarter of that. The mirror
+keeps W/L at 1/8, because a 2u/24u mirror put its gate at 0.94 V at fast_hot,
+0.1 V under the pair's tail, and VBG fell by 2.7% at that corner. The class-A
+sink Mout is 2u/8u, twice the mirror's W/L at twice its current, so the first
+stage output rests at the mirror's level. The Miller capacitor stays 7u x 7u.
+The terms below come from `make spread` on the schematic, with the mirror at
+ng=2 as drawn.
+
+| Term | tt (24 copies) | slow_cold (24 copies) | as input offset, tt |
+|---|---|---|---|
+| all devices | 0.99% | 0.93% | 1.03 mV |
+| input pair | 0.39% | 0.39% | 0.40 mV |
+| NMOS mirror | 0.34% | 0.33% | 0.35 mV |
+| npn13G2 units, 8 + 64 | 0.85% | 0.76% | |
+| rppd resistors | 0.15% | 0.13% | |
+| every other device | 0.002% | 0.002% | |
+
+The gain from the input offset to VBG is 10.04 at tt and 10.06 at
+slow_cold. The amplifier's two terms add to 0.51% at tt, near the 0.45% aimed
+at, and the npn13G2 array is now the largest term. Its 16 + 128 version was
+not built: it costs about 15% more for every time point of every macro
+transient, and the whole run is already close to its 90 minutes.
+
+The loop crosses unity at 0.9 to 1.5 MHz with 64 to 124 degrees of phase
+margin on the extracted cell (`signoff sim` of the loop bench at each corner). The mirror's narrow fingers matter
+to the model: with the schematic at one 3 um finger a device, the drawn
+bandgap's VBG fell 15 mV more from 27 to 85 C than the schematic's, so the
+schematic now carries ng=2 as drawn. On the extracted cell the bandgap_drift
+row reads 0.50 to 7.71 mV over its 36 samples (limit 12 mV, `signoff sim
+signoff/core.toml bandgap`).
+
+The start-up hold had to grow with this amplifier, because VREF, which follows
+VBG through the trim ladder, settles later than the hold ended at fast_hot
+(doc/failures/wake-hold-before-vref.md). startup_hold's timer is now
+18u x 18u. On the extracted core the wake bench (`signoff sim`) releases RSTn 6.31 us after PD
+at fast_hot and 12.10 us at slow_cold (limit 20 us), and RSTn stays under
+4 uV with AVDD33 10 mV under its threshold.
 
 ## Centring over the corners
 
@@ -90,6 +133,9 @@ Without mismatch, at TRIM = 10000, the untrimmed threshold sat at 2.9053 V
 VBG itself moves 0.8% between slow_cold and fast_hot. divider_avdd now has five
 fine units T in its upper section instead of six, which moves all three down by
 0.19% (2.8999 V at tt) and leaves each within 0.5% of 2.90 V. These figures
-come from the first amplifier, which the landed design keeps. The own row
+come from the first amplifier. With the landed one the thresh bench reads
+2.9131 V at slow_cold on the schematic, and the wake bench's own threshold
+search 2.8875 V at fast_hot and 2.9131 V at slow_cold on the extracted core.
+The own row
 untrimmed_nominal holds this figure within 1% at every corner in sign-off, and
 untrimmed_centred prints it against 0.5%.

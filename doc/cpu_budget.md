@@ -13,6 +13,7 @@ mismatch sample, take two thirds of the CPU time.
 | a95c3c5 | 75 min | 8.8 h | PASS, PASS | machine with other load |
 | 33e113d | 91 min | 10.2 h | core PASS, reed_sentry FAIL | larger bandgap amplifier and the switched logic rail; design runs of our own shared the machine for about half of it |
 | 27f36e3 | stopped by hand after 76 min | not taken | core PASS, reed_sentry not finished | first amplifier again; five benches had already stopped at slow_cold (initial operating point) |
+| f3a7d16 | 86 min (5169 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
 
 Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
 clean clone with ../shared beside it and an empty HOME.
@@ -115,7 +116,11 @@ thresholds with both solvers to 0.01 mV (27 C 2.89573 V, DVDD12 falling
 1.04133 V with KLU and 1.04134 V with Sparse 1.3), in 9 minutes instead of
 15 on the loaded machine, and thresh on the extracted cells gave hysteresis
 within 0.5 mV of the schematic runs. The macro benches and `make trim` use KLU; the drawn core's own benches
-in signoff/core.toml keep the default solver.
+in signoff/core.toml keep the default solver. The loop and trimcode benches ask for Sparse 1.3 again,
+because KLU found no operating point for the loop bench and stopped three
+fast_hot trimcode samples at the start-up once the bandgap had its larger
+input pair; both benches are small, so the cost is under two CPU-minutes a
+trimcode sample.
 
 The time of a session is set by its events, and each event is the circuit
 doing its job. What is left is to simulate fewer of them: fewer power-ups a
