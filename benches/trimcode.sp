@@ -17,10 +17,11 @@ rpdb pdb33_src pdb33 1k
 vsteps steps 0 pulse(0 1m 0 25n 25n 0 50n 360)
 rsteps steps 0 1meg
 
-* KLU stopped at an npn13G2 during the start-up in 3 of 12 fast_hot samples
-* with the 60u/4u pair. Sparse 1.3 runs them, and gives the same VREF at
-* every code where both finish.
-.option sparse
+* PD falling drives VBG to the rail for a few hundred ns at fast_hot, and with
+* the 60u/4u pair ngspice stopped at an npn13G2 there in 2 to 3 of 12
+* samples. A 1 TOhm shunt on every node lets them finish and moves VREF by
+* 11 uV at most where both finish.
+.option rshunt=1e12
 
 xbias avdd33 0 pd33 pdb33 vbp vbn pdb33 bias
 xbg avdd33 0 pd33 pdb33 vbp vbg amp amp bandgap

@@ -116,11 +116,9 @@ thresholds with both solvers to 0.01 mV (27 C 2.89573 V, DVDD12 falling
 1.04133 V with KLU and 1.04134 V with Sparse 1.3), in 9 minutes instead of
 15 on the loaded machine, and thresh on the extracted cells gave hysteresis
 within 0.5 mV of the schematic runs. The macro benches and `make trim` use KLU; the drawn core's own benches
-in signoff/core.toml keep the default solver. The loop and trimcode benches ask for Sparse 1.3 again,
-because KLU found no operating point for the loop bench and stopped three
-fast_hot trimcode samples at the start-up once the bandgap had its larger
-input pair; both benches are small, so the cost is under two CPU-minutes a
-trimcode sample.
+in signoff/core.toml keep the default solver. The loop bench asks for Sparse 1.3 again, because KLU found
+no operating point for it once the bandgap had its larger input pair; it is
+small, so the cost is seconds.
 
 The time of a session is set by its events, and each event is the circuit
 doing its job. What is left is to simulate fewer of them: fewer power-ups a

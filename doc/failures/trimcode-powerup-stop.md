@@ -23,3 +23,17 @@ the whole run let samples 1 and 8 finish (133 and 137 s on a loaded machine)
 with the same figures as breakpoints every 25 ns during the first 18 us and
 0.2 us after (62 and 64 s): largest step 9.815 and 9.866 mV, equal to 0.1 uV.
 The bench keeps the slower ramp and takes the breakpoints.
+
+## Again with the 60u/4u pair
+With the landed amplifier and the extracted bandgap, three of twelve fast_hot
+samples stopped in the same way at 16.5 to 17.2 us, 0.5 to 1.2 us after PD
+fell, at one of the npn13G2 units on the nq side. Sparse 1.3 in place of KLU
+ran those three but stopped two others. A deck saving the bandgap's nodes
+showed why that moment is hard: when PD falls, VBP dips to 2.35 V, Mload lifts
+VBG to 3.59 V within 50 ns while the start-up holds AMP low, and VBG then takes
+about 0.5 us to come back, because the class-A sink is now 2u/8u. The first
+amplifier also lifted VBG to 3.54 V (bandgap_startup, fast_hot), so the
+spike itself is old; it now lasts longer. The bench now sets
+`.option rshunt=1e12`, which gives the dummy units' floating internal nodes a
+path. Samples 7 and 12 then finished in 42 to 53 s, and sample 1 gave the same
+VREF at all 32 codes to 11 uV.
