@@ -133,14 +133,12 @@ run after it), and a second planted circuit fault (Rptat units drawn
 51.6 um long in the schematic and the layout) is caught by the own row
 untrimmed_nominal.
 
-The untrimmed threshold still spreads 2.8% sigma at tt, set by the bandgap
-amplifier's offset (doc/bandgap_spread.md). In the last whole run that reached
-the trim bench (commit 27f36e3) the 36 samples ended their searches between
-codes 0 and 25, with the three samples 5 at code 0, and the untrimmed threshold
-spread from 2.802 to 3.081 V. slow_cold sample 5 is trimmed to 2.940 V at
-85 C, 2.5 mV inside the limit. A larger amplifier cut the
-spread to 0.9% on the schematic but released RSTn on a low rail after PD, so
-it was set back, and the amplifier stays on the pending list.
+The bandgap amplifier now has a 60u/4u input pair and a 3u/24u mirror, which
+cut the untrimmed spread of the bandgap from 2.47% to 0.99% sigma at tt on the
+schematic (`make spread`, doc/bandgap_spread.md). The npn13G2 array is now the
+largest term and stays at 8 + 64 units. The larger pair needed a longer
+start-up hold, so wake-up takes 6.3 us at fast_hot and 12.1 us at slow_cold
+(wake bench, `signoff sim` on the extracted drawn core).
 
 The model rows compare the Verilog-A model with the same transistor netlists:
 the model's threshold sits 0.6 to 0.9 mV below the transistors' at the three
