@@ -410,7 +410,7 @@ the part; those parts are on the pending list.
        85 C, 2 mV inside the limit.
      - serious
      - The pair is 60u/4u (240 um2 a device) and the mirror 3u/24u, with
-       the class-A sink at twice the mirror's W/L. On the schematic the
+       a 4u/8u class-A sink. On the schematic the
        amplifier's share fell from 2.5% to 0.51% sigma at tt and the whole
        bandgap from 2.47% to 0.99% (make spread); the npn13G2 array, now the
        largest term, stays at 8 + 64. A first attempt with a 400 um2 pair

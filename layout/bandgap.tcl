@@ -64,7 +64,7 @@ set cell_pair [device sg13_hv_pmos w 15 l 4 nf 8 topc 1 botc 1]
 set cell_pu   [device sg13_hv_pmos w 0.3 l 20 nf 1 topc 1 botc 0]
 set cell_pre  [device sg13_hv_pmos w 1 l 0.5 nf 1 topc 1 botc 0]
 set cell_mirr [device sg13_hv_nmos w 1.5 l 24 nf 4 topc 1 botc 0]
-set cell_out  [device sg13_hv_nmos w 2 l 8 nf 1 topc 1 botc 0]
+set cell_out  [device sg13_hv_nmos w 4 l 8 nf 1 topc 1 botc 0]
 set cell_sd   [device sg13_hv_nmos w 0.3 l 8 nf 1 topc 1 botc 0]
 set cell_su   [device sg13_hv_nmos w 1 l 1 nf 1 topc 1 botc 0]
 set cell_pd   [device sg13_hv_nmos w 1 l 0.5 nf 1 topc 1 botc 0]
@@ -333,8 +333,8 @@ pin PD33 metal2 [expr {$xd - 0.15}] [expr {$y_strap - 0.15}] [expr {$xd + 0.15}]
 
 # XMout
 set xo 49.0
-place_centred $cell_out $xo $yn -1
-set out_bottom [expr {$yn - 0.9}]
+place_centred $cell_out $xo [expr {$yn - 1.0}] -1
+set out_bottom [expr {$yn - 2.9}]
 drop [expr {$xo - 4.19}] $out_bottom $y_vbg
 drop [expr {$xo + 4.19}] $out_bottom $y_vss
 set y_gate_strap [expr {$yn + 2.0}]

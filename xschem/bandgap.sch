@@ -95,7 +95,7 @@ C {lab_pin.sym} 520 -400 0 0 {name=l24 sig_type=std_logic lab=AVDD33}
 T {14 bias units: branches 2.0 uA, ladder 0.5 uA and the output sink's share} 540 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 -100 0 0 {name=Mout
 l=8u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -105,7 +105,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {class-A sink, twice the mirror's W/L at twice its current, so x rests at the xd level and adds no systematic offset} 540 -120 0 0 0.2 0.2 {}
+T {class-A sink, 4u/8u: strong enough to pull VBG back from its start-up spike to the rail within about 0.1 us. x rests 0.1 V under xd, which moves VBG by 0.14% at fast_hot} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
 w=7u

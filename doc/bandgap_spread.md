@@ -91,10 +91,16 @@ fingers each, ABBA). The tail stays at 1 uA, so the pair is in weak inversion
 with gm near 9 uS, and the mirror's gm is about a quarter of that. The mirror
 keeps W/L at 1/8, because a 2u/24u mirror put its gate at 0.94 V at fast_hot,
 0.1 V under the pair's tail, and VBG fell by 2.7% at that corner. The class-A
-sink Mout is 2u/8u, twice the mirror's W/L at twice its current, so the first
-stage output rests at the mirror's level. The Miller capacitor stays 7u x 7u.
+sink Mout is 4u/8u. At twice the mirror's W/L (2u/8u) the first stage output
+would rest exactly at the mirror's level, but that sink held VBG at the rail
+for about 0.5 us after PD fell, and ngspice stopped there at fast_hot in the
+trimcode and lowrail benches (doc/failures/trimcode-powerup-stop.md). With
+4u/8u the output rests 0.1 V under the mirror's gate, which moves VBG by
+-0.05% (slow_cold) to -0.14% (fast_hot) on the block bench. The Miller
+capacitor stays 7u x 7u.
 The terms below come from `make spread` on the schematic, with the mirror at
-ng=2 as drawn.
+ng=2 as drawn and the sink still at 2u/8u (its mismatch is part of every other
+device).
 
 | Term | tt (24 copies) | slow_cold (24 copies) | as input offset, tt |
 |---|---|---|---|
@@ -111,7 +117,7 @@ at, and the npn13G2 array is now the largest term. Its 16 + 128 version was
 not built: it costs about 15% more for every time point of every macro
 transient, and the whole run is already close to its 90 minutes.
 
-The loop crosses unity at 0.9 to 1.5 MHz with 64 to 124 degrees of phase
+The loop crosses unity at 1.0 to 1.2 MHz with 65 to 75 degrees of phase
 margin on the extracted cell (`signoff sim` of the loop bench at each corner). The mirror's narrow fingers matter
 to the model: with the schematic at one 3 um finger a device, the drawn
 bandgap's VBG fell 15 mV more from 27 to 85 C than the schematic's, so the
