@@ -53,7 +53,7 @@ C {lab_pin.sym} 170 -280 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 130 -250 0 0 {name=l10 sig_type=std_logic lab=na}
 C {lab_pin.sym} 170 -220 0 0 {name=l11 sig_type=std_logic lab=AMP}
 C {lab_pin.sym} 170 -250 0 0 {name=l12 sig_type=std_logic lab=tail}
-T {240 um2 a device, four fingers in common centroid: its offset times 10 reaches VBG, 0.29% sigma} 190 -270 0 0 0.2 0.2 {}
+T {240 um2 a device, four fingers in common centroid: its offset times 10 reaches VBG, 0.39% sigma} 190 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -150 -100 0 0 {name=Mn1
 l=24u
 w=3u
@@ -66,7 +66,7 @@ C {lab_pin.sym} -130 -130 0 0 {name=l13 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -170 -100 0 0 {name=l14 sig_type=std_logic lab=xd}
 C {lab_pin.sym} -130 -70 0 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -130 -100 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {long mirror, 72 um2: gm a quarter of the pair's, so its offset counts 0.27% sigma on VBG. W/L 1/8 keeps its gate near 0.85 V, leaving the pair 0.18 V at fast_hot} -110 -120 0 0 0.2 0.2 {}
+T {long mirror, 72 um2: gm a quarter of the pair's, so its offset counts 0.34% sigma on VBG. W/L 1/8 keeps its gate near 0.85 V, leaving the pair 0.18 V at fast_hot} -110 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 150 -100 0 0 {name=Mn2
 l=24u
 w=3u
@@ -105,7 +105,7 @@ C {lab_pin.sym} 520 -130 0 0 {name=l25 sig_type=std_logic lab=VBG}
 C {lab_pin.sym} 480 -100 0 0 {name=l26 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 520 -70 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 520 -100 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {class-A sink, 4u/8u: strong enough to pull VBG back from its start-up spike to the rail within about 0.1 us. x rests 0.1 V under xd, which moves VBG by 0.14% at fast_hot} 540 -120 0 0 0.2 0.2 {}
+T {class-A sink, 4u/8u: pulls VBG back from its start-up spike to the rail before VREF overshoots. x rests 0.1 V under xd, which moves VBG by -0.14% at fast_hot} 540 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -180 0 0 {name=Cc
 model=cap_cmim
 w=7u
