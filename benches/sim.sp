@@ -36,6 +36,12 @@ xf avdd dvdd pd tm tclk trim4 trim3 trim2 trim1 trim0 rstn bod33 bod12 tc4 tc3 t
 * Both runs start from 0 V everywhere (uic). Every rail is at 0 V at t = 0, so
 * that is the operating point, but KLU's search for it failed at slow_cold with
 * the bandgap's start-up node floating.
+
+* With the 60u/4u bandgap pair the slow ramp stopped at fast_hot at an
+* npn13G2 when AVDD33 reached 1.2 V. A 1 TOhm shunt on every node, 3.6 pA at
+* most, lets it run.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale

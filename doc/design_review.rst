@@ -418,7 +418,10 @@ the part; those parts are on the pending list.
        pair needed a longer start-up hold (startup_hold timer 18u x 18u),
        because VREF settled after the hold at fast_hot. divider_avdd lost
        one fine unit, which centres the untrimmed threshold over the
-       corners.
+       corners. In the whole run at 4c5e3a9 the untrimmed threshold spread
+       0.84 to 1.11% sigma, all 36 samples within 3% and every search 7 to
+       18; one trimmed sample lay 0.7 mV outside the +-20 mV target (pending
+       list).
      - trim bench at every corner with 12 samples: untrimmed_fall and
        trim_code_margin (printed), the trimmed rows; thresh bench, row
        untrimmed_nominal and its planted fault (Rptat units drawn 51.6 um);

@@ -135,10 +135,12 @@ untrimmed_nominal.
 
 The bandgap amplifier now has a 60u/4u input pair and a 3u/24u mirror, which
 cut the untrimmed spread of the bandgap from 2.47% to 0.99% sigma at tt on the
-schematic (`make spread`, doc/bandgap_spread.md). The npn13G2 array is now the
-largest term and stays at 8 + 64 units. The larger pair needed a longer
-start-up hold, so wake-up takes 6.3 us at fast_hot and 12.1 us at slow_cold
-(wake bench, `signoff sim` on the extracted drawn core).
+schematic (`make spread`, doc/bandgap_spread.md). In the whole run at 4c5e3a9
+(extracted drawn core) the untrimmed threshold spread 0.92% sigma at tt, every
+sample lay within 3% and every search ended between codes 7 and 18. The
+npn13G2 array is now the largest term and stays at 8 + 64 units. The larger
+pair needed a longer start-up hold, so wake-up takes 6.3 us at fast_hot and
+12.1 us at slow_cold (wake bench, same run).
 
 The model rows compare the Verilog-A model with the same transistor netlists:
 the model's threshold sits 0.6 to 0.9 mV below the transistors' at the three

@@ -132,6 +132,29 @@ VBG through the trim ladder, settles later than the hold ended at fast_hot
 at fast_hot and 12.10 us at slow_cold (limit 20 us), and RSTn stays under
 4 uV with AVDD33 10 mV under its threshold.
 
+## In the whole run
+
+The whole `.ci/run` at commit 4c5e3a9 (extracted drawn core, 12 mismatch
+samples at each corner) gave the figures below from its trim sessions.
+
+| Corner | Untrimmed mean | Untrimmed sigma | Untrimmed range | TCODE |
+|---|---|---|---|---|
+| tt | 2.9145 V | 26.9 mV (0.92%) | 2.8859 to 2.9679 V | 8 to 17 |
+| slow_cold | 2.9268 V | 24.6 mV (0.84%) | 2.9026 to 2.9777 V | 7 to 15 |
+| fast_hot | 2.9019 V | 32.1 mV (1.11%) | 2.8639 to 2.9608 V | 9 to 18 |
+
+Every one of the 36 untrimmed thresholds lies within 3% of 2.90 V (the
+untrimmed_fall stretch row), and every search ends at least seven codes from
+either end. The trimmed threshold lies between 2.8876 and 2.9015 V at 27 C,
+2.8793 and 2.8997 V at 0 C, and 2.8816 and 2.9046 V at 85 C. One sample
+(slow_cold 10 at 0 C, -20.7 mV) misses the +-20 mV target. At 27 C the
+trimmed thresholds lie up to 12.4 mV under 2.90 V and at most 1.5 mV over it,
+so the search settles on the code just under the target and the quantisation
+takes up to one step of the +-20 mV on the low side. The npn13G2 array's drift
+from 27 C is the rest. A search that ends on the nearer of the two codes
+would centre the quantisation and give about 5 mV more room on the low side,
+and a 16 + 128 array would cut the drift by about 30%.
+
 ## Centring over the corners
 
 Without mismatch, at TRIM = 10000, the untrimmed threshold sat at 2.9053 V

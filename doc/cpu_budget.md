@@ -14,6 +14,7 @@ mismatch sample, take two thirds of the CPU time.
 | 33e113d | 91 min | 10.2 h | core PASS, reed_sentry FAIL | larger bandgap amplifier and the switched logic rail; design runs of our own shared the machine for about half of it |
 | 27f36e3 | stopped by hand after 76 min | not taken | core PASS, reed_sentry not finished | first amplifier again; five benches had already stopped at slow_cold (initial operating point) |
 | f3a7d16 | 86 min (5169 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
+| 4c5e3a9 | 84.5 min (5068 s) | 10.1 h (user 36,214 s, system 135 s) | core PASS, reed_sentry FAIL | 60u/4u bandgap pair; sim at fast_hot stopped at 12.9 us at an npn13G2 during the slow AVDD33 ramp; idle machine |
 
 Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
 clean clone with ../shared beside it and an empty HOME.
@@ -22,46 +23,40 @@ clean clone with ../shared beside it and an empty HOME.
 
 Each run is one single-threaded ngspice (or one tool) on its own core, so its
 wall time from its command file to its log is close to its CPU time. The sums
-below come from the run folders of the whole run at 33e113d, where every bench
-and fault ran (eight at once, plus some design runs of our own for about half
-of the run).
+below come from the run folders of the whole run at 4c5e3a9, where every bench
+and fault ran, eight at once, on an otherwise idle machine. The sim run at
+fast_hot stopped early, so its share is low by about 10 minutes.
 
 | Bench or fault | Runs | Sum (s) | Longest (s) |
 |---|---|---|---|
-| trim | 36 | 24,286 | 794 (slow_cold sample 12) |
-| trimcode | 36 | 2,016 | 63 |
-| wake | 3 | 1,703 | 594 |
-| lowrail | 3 | 1,593 | 583 |
-| sim | 3 | 1,358 | 674 (slow_cold stopped at its start) |
-| model | 3 | 835 | 301 |
-| fault rptat_length (thresh) | 3 | 787 | 303 |
-| fault hysteresis_count (thresh) | 3 | 769 | 292 |
-| thresh | 3 | 695 | 247 |
-| fault hysteresis_count_model (model) | 3 | 659 | 221 |
-| detect | 3 | 612 | 235 |
-| iq | 3 | 579 | 240 |
-| offset_start | 3 | 559 | 215 |
-| ramp | 3 | 449 | 165 |
-| sar_flow | 1 | 203 | 203 |
-| sar_bench | 1 | 34 | 34 |
-| fault search_sync (sar_bench) | 1 | 27 | 27 |
-| loop | 3 | 23 | 11 |
-| core.toml: bandgap, ladder, comparator, layout fault, DRC | 36 each | 2,356 | 46 |
+| trim | 36 | 23,203 | 740 (tt sample 4) |
+| sim | 3 | 1,872 | 707 (slow_cold) |
+| trimcode | 36 | 1,517 | 46 |
+| lowrail | 3 | 1,349 | 465 |
+| wake | 3 | 1,288 | 432 |
+| fault rptat_length (thresh) | 3 | 996 | 402 |
+| fault hysteresis_count (thresh) | 3 | 989 | 398 |
+| fault hysteresis_count_model (model) | 3 | 876 | 354 |
+| thresh | 3 | 618 | 218 |
+| detect | 3 | 581 | 220 |
+| model | 3 | 574 | 202 |
+| iq | 3 | 445 | 178 |
+| offset_start | 3 | 436 | 152 |
+| ramp | 3 | 387 | 136 |
+| sar_flow | 1 | 132 | 132 |
+| loop | 3 | 46 | 30 |
+| fault search_sync (sar_bench) | 1 | 44 | 23 |
+| sar_bench | 1 | 20 | 20 |
+| core.toml: bandgap, ladder, comparator, layout fault, DRC | 36 each | 2,439 | |
 
-The sum of every run is 39,500 s (11.0 CPU-hours counted this way, against
-10.2 from /usr/bin/time, because the runs slowed each other). The longest run,
-a trim session at 13.2 minutes, is within a third of trim's 45 minutes but
-near the 15-minute ceiling. A trim session took 11 to 13 minutes with eight at
-once, against 8 to 10 minutes in the first release. That growth was not
-traced; the switched logic rail, its header and its delay node are the parts
-that every power-up gained.
-
-The budget is not met. The new planted fault on thresh costs 13 CPU-minutes,
-and the trim sessions grew. What costs most is the fourth power-up of each tt
-trim session (the DVDD12 and untrimmed passes at 27 C, about 150 s a sample)
-and the trim sessions' power-ups in general; folding the tt passes into the
-search run needs the fused code to reach TRIM inside one transient, which the
-bench cannot do with fixed sources.
+The sum of every run is 37,800 s against 36,350 s of CPU from /usr/bin/time
+for the whole `.ci/run`. The trim sessions are 61% of it, and the longest
+session, 12.3 minutes, is within a third of trim's 45 minutes. The larger
+bandgap pair cost nothing measurable: the trim sessions took 23,200 s against
+24,300 s at 33e113d, where the machine was also loaded. Within a session the fourth power-up (the DVDD12 and untrimmed passes at the
+corner's own temperature, about 150 s a sample) costs most. The two thresh
+faults together cost 33 CPU-minutes, and aiming them at a shorter bench is
+the cheapest saving left.
 
 ## Cost of one time point
 
