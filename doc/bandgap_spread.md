@@ -62,8 +62,8 @@ and slow_cold samples that had finished lay between 2.810 and 2.958 V, and
 their searches ended between codes 8 and 25. tt sample 1 was the worst die:
 untrimmed 2.810 V, trimmed 2.8955 V at 27 C and 2.8797 V at 85 C, 20.3 mV low.
 
-That design did not hold the rest of the specification, so the landed bandgap
-keeps its first amplifier. What failed, with the notes in doc/failures:
+That design did not hold the rest of the specification, so it was set back
+to the first amplifier until the landed one below. What failed, with the notes in doc/failures:
 
 - The pair's gate capacitance cost phase margin (48 degrees at tt), which a
   14u x 14u Miller capacitor restored (bandgap-phase-margin-pair-capacitance).
@@ -96,7 +96,7 @@ would rest exactly at the mirror's level, but that sink held VBG at the rail
 for about 0.5 us after PD fell, and ngspice stopped there at fast_hot in the
 trimcode and lowrail benches (doc/failures/trimcode-powerup-stop.md). With
 4u/8u the output rests 0.1 V under the mirror's gate, which moves VBG by
--0.05% (slow_cold) to -0.14% (fast_hot) on the block bench. The Miller
+-0.05% (slow_cold) to -0.14% (fast_hot) on the schematic block bench (bandgap_loop operating point). The Miller
 capacitor stays 7u x 7u.
 The terms below come from `make spread` on the schematic, with the mirror at
 ng=2 as drawn and the sink still at 2u/8u (its mismatch is part of every other

@@ -1,6 +1,6 @@
 # Bandgap NMOS block out of reach of a substrate tie
 
-This happened in the attempt with a larger bandgap amplifier, which was set back; the landed bandgap keeps its first amplifier (doc/bandgap_spread.md).
+This happened in the first attempt at a larger bandgap amplifier (80u/5u pair, 4u/32u mirror), which was set back (doc/bandgap_spread.md).
 
 The long mirror (XMn1, XMn2) and the class-A sink (XMout) are drawn as a block of four rows of 2u/32u fingers, above the start-up devices. In the first cut the only substrate ties near the block were the pSD rings of the npn array below it. KLayout reported LU.b on the two upper rows, whose N+ Activ sat more than 20 um from a pSD tie.
 

@@ -1,6 +1,6 @@
 # bandgap: phase margin lost to the larger input pair
 
-This happened in the attempt with a larger bandgap amplifier, which was set back; the landed bandgap keeps its first amplifier (doc/bandgap_spread.md).
+This happened in the first attempt at a larger bandgap amplifier (80u/5u pair, 4u/32u mirror), which was set back (doc/bandgap_spread.md).
 
 With the 80u/5u input pair and the 7u x 7u Miller capacitor that the 20u/2u pair had used, the loop bench gave 48 degrees of phase margin on the schematic and 50 degrees on the extracted cell at tt, against 96 to 106 degrees before. Each input device now puts about 1.8 pF on its input node. On the nb side that node sees Rptat plus the npn64 branch, about 70 kOhm, so a pole sits near 1.2 MHz, just above the loop's unity-gain frequency of 0.75 to 0.86 MHz.
 

@@ -32,7 +32,7 @@ ran those three but stopped two others. A deck saving the bandgap's nodes
 showed why that moment is hard: when PD falls, VBP dips to 2.35 V, Mload lifts
 VBG to 3.59 V within 50 ns while the start-up holds AMP low, and VBG then takes
 about 0.5 us to come back, because the class-A sink had become 2u/8u. The
-first amplifier also lifted VBG to 3.54 V (bandgap_startup, fast_hot), so the
+first amplifier also lifted VBG to 3.54 V (bandgap_startup block bench on the schematic, fast_hot), so the
 spike itself is old; it lasted longer. A 1 TOhm shunt on every node
 (`.option rshunt=1e12`) let samples 7 and 12 finish and moved VREF by 11 uV at
 most, but sample 2 stopped instead, and the lowrail bench stopped at 13.4 us
@@ -40,5 +40,7 @@ at fast_hot in the same way.
 
 The sink is now 4u/8u, four times the pull-down of 2u/8u at the same gate
 voltage, and VREF no longer overshoots its final value during the start-up
-(0.516 V against 0.642 V, bandgap_startup at fast_hot). The bench keeps the
+(0.516 V against 0.642 V, bandgap_startup block bench on the schematic at
+fast_hot). The extracted trimcode bench then ran all 12 fast_hot samples
+(`signoff sim`), and so did lowrail at fast_hot. The bench keeps the
 shunt.

@@ -23,5 +23,6 @@ startup_hold's timer capacitor is 18u x 18u instead of 16u x 16u. The hold
 grows by about 40%, and more at the fast corners because the trip point is
 reached later on the flatter part of the ramp. With the final amplifier
 (60u/4u pair, 3u/24u mirror) the wake release is given in the bandgap spread
-note. A 20u x 20u timer also passed and gave 15.7 us at slow_cold, too close
+note. A 20u x 20u timer also passed and gave 15.7 us at slow_cold (wake bench,
+schematic, with the 40u/4u pair), too close
 to the 20 us of the specification.
