@@ -11,9 +11,9 @@ vtrim4 trim4 0 pwl(0 0 1u {dvdd})
 
 xhdr dvdd 0 pd pdn sleep dvdd_sw sw_ready logic_header
 xsar dvdd_sw 0 0 0 pd sw_ready trim4 0 0 0 0 bod33
-+ code4 code3 code2 code1 code0 tcode4 tcode3 tcode2 tcode1 tcode0 trim_sar_cells
-xclc sleep 0 code4 code3 code2 code1 code0 output_clamp
-xclt sleep 0 tcode4 tcode3 tcode2 tcode1 tcode0 output_clamp
++ code4 code3 code2 code1 code0 tcode4 tcode3 tcode2 tcode1 tcode0 search trim_sar_cells
+xclc sleep 0 code4 code3 code2 code1 code0 search output_clamp
+xclt sleep 0 tcode4 tcode3 tcode2 tcode1 tcode0 0 output_clamp
 
 * KLU, which the macro benches use, stopped this deck at slow_cold with
 * "timestep too small" 0.42 us into the supply ramp; the default solver runs it

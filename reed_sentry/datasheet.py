@@ -357,8 +357,9 @@ def write(build, out):
         "With both rails up and PD low, force AVDD33 to 2.90 V and raise TM at least 20 us after PD fell. "
         "TM holds both comparators on their falling taps. Clock TCLK at 100 kHz or slower: the first edges "
         "pass TM through a two-flop synchroniser, the next loads 10000 and the five after it decide one bit "
-        "each from the MSB. TCODE is valid from the eighth edge and holds the largest code whose threshold "
-        "lies at or below 2.90 V. Fuse that code into TRIM and drop TM.", "",
+        "each from the MSB. While it searches, the AVDD33 divider shorts one of its trim units and reads the "
+        "forced rail about 5 mV (half a trim step) high, so TCODE, valid from the eighth edge, holds the code "
+        "whose threshold lies nearest 2.90 V. Fuse that code into TRIM and drop TM.", "",
         "## Area", "",
         "| Cell | Area |", "|---|---|",
         *[f"| {name} (drawn) | {value:,.0f} um2 |" for name, value in drawn.items()],

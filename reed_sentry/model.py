@@ -104,7 +104,8 @@ vavdd avdd33 0 {fall33}
 vdvdd dvdd12 0 {fall12}
 vpd pd33 0 0
 vpdb pdb33 0 {{vdd}}
-xdiv33 avdd33 0 pd33 tapf33 tapr33 divider_avdd
+vsrch srch33 0 0
+xdiv33 avdd33 0 pd33 tapf33 tapr33 srch33 divider_avdd
 xdiv12 dvdd12 0 pdb33 tapf12 tapr12 divider_dvdd
 
 .control
@@ -114,6 +115,11 @@ let ratio = v(tapf33) / v(avdd33)
 echo "fit tap33_fall $&ratio"
 let ratio = v(tapf12) / v(dvdd12)
 echo "fit tap12_fall $&ratio"
+alter vsrch dc = {fall33}
+op
+let ratio = v(tapf33) / v(avdd33)
+echo "fit tap33_search $&ratio"
+alter vsrch dc = 0
 alter vavdd dc = {rise33}
 alter vdvdd dc = {rise12}
 op
@@ -398,7 +404,7 @@ def fit_blocks(folder, header, netlist, settings):
 
     log = run_deck(folder, "fit_divider", DIVIDER_DECK.format(
         **common, fall33=TARGET, rise33=TARGET + 0.06, fall12=1.05, rise12=1.06))
-    params.update(read_fits(log, ["tap33_fall", "tap33_rise", "tap12_fall", "tap12_rise"]))
+    params.update(read_fits(log, ["tap33_fall", "tap33_rise", "tap12_fall", "tap12_rise", "tap33_search"]))
 
     tap = Wave(VREF_NOMINAL + TAP_SWING)
     tap.hold_until(TAP_START)
@@ -455,8 +461,12 @@ def run_macro(folder, header, netlist, settings, code):
     return 0.5 * (fall + rise), currents
 
 
+# The search tap serves the trim search, which runs here in Python, not in the model.
+SEARCH_ONLY = ("tap33_search",)
+
+
 def model_card(params):
-    return " ".join(f"{name}={value:.8g}" for name, value in sorted(params.items()))
+    return " ".join(f"{name}={value:.8g}" for name, value in sorted(params.items()) if name not in SEARCH_ONLY)
 
 
 def run_model(folder, name, params, settings, code, temp, avdd, tm, stop, max_step=MAX_STEP):
@@ -470,10 +480,15 @@ def run_model(folder, name, params, settings, code, temp, avdd, tm, stop, max_st
 
 
 def model_search(folder, params, settings):
-    """The search on the model at 27 C: AVDD33 held at 2.90 V, BOD33 read for each trial code."""
+    """The search on the model at 27 C: AVDD33 held at 2.90 V, BOD33 read for each trial code.
+
+    While trim_sar searches, the divider compares its search tap, which reads the
+    forced rail higher by the ratio of the search and falling taps; the model has
+    one falling tap, so its rail is held that much higher.
+    """
     dvdd = settings["dvdd"]
     avdd = Wave(0.0)
-    avdd.to(TARGET, 10e-6)
+    avdd.to(TARGET * params["tap33_search"] / params["tap33_fall"], 10e-6)
     avdd.hold_until(50e-6)
 
     def threshold_above(code):

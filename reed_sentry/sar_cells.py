@@ -20,6 +20,7 @@ PORTS += [("BOD33", "bod33", 0)]
 INPUTS = len(PORTS)
 PORTS += [(f"CODE{bit}", "code", bit) for bit in range(4, -1, -1)]
 PORTS += [(f"TCODE{bit}", "tcode", bit) for bit in range(4, -1, -1)]
+PORTS += [("SEARCH", "search", 0)]
 
 
 def kit_ports(path):

@@ -5,6 +5,9 @@
 // and then decides one bit a TCLK edge from the MSB: a high BOD33 means the
 // threshold is still above the forced rail, so the bit under test is cleared.
 // TCODE shows the result from the eighth edge on and reads 00000 otherwise.
+// SEARCH is high from the second edge until the last decision; the divider
+// then reads the forced rail half a trim step high, so the search ends on the
+// code nearer the target rather than always on the one below it.
 // TM low, PD high or SW_READY low resets the search at once. The logic runs
 // from a rail that is switched off in power-down, and SW_READY, from the
 // always-on side, rises only once that rail is back up.
@@ -17,7 +20,8 @@ module trim_sar (
     input  logic [4:0] trim,
     input  logic       bod33,
     output logic [4:0] code,
-    output logic [4:0] tcode
+    output logic [4:0] tcode,
+    output logic       search
 );
 
     logic       search_reset_n;
@@ -60,5 +64,6 @@ module trim_sar (
     // power-up value reaches the ladder.
     assign code  = (search_reset_n && step != 3'd0) ? sar : trim;
     assign tcode = done ? sar : 5'b00000;
+    assign search = search_reset_n && sync[1] && !done;
 
 endmodule

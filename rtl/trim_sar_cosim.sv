@@ -1,10 +1,10 @@
 // d_cosim wrapper: one input and one output vector, because vlnggen reorders ports.
 // in  = {sw_ready, bod33, trim[4:0], pd, tm, tclk}
-// out = {tcode[4:0], code[4:0]}
+// out = {search, tcode[4:0], code[4:0]}
 
 module trim_sar_cosim (
     input  logic [9:0] in,
-    output logic [9:0] out
+    output logic [10:0] out
 );
 
     trim_sar core (
@@ -15,7 +15,8 @@ module trim_sar_cosim (
         .bod33   (in[8]),
         .sw_ready(in[9]),
         .code    (out[4:0]),
-        .tcode   (out[9:5])
+        .tcode   (out[9:5]),
+        .search  (out[10])
     );
 
 endmodule

@@ -4,7 +4,7 @@
 * current while that rail is off.
 
 .subckt trim_sar DVDD_SW VSS TCLK TM PD SW_READY TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
-+ CODE4 CODE3 CODE2 CODE1 CODE0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0
++ CODE4 CODE3 CODE2 CODE1 CODE0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 SEARCH
 
 * input receivers
 xrtclk tclk_b TCLK DVDD_SW VSS sg13g2_buf_1
@@ -25,10 +25,10 @@ ain [ready_b bod33_b trim4_b trim3_b trim2_b trim1_b trim0_b pd_b tm_b tclk_b]
 
 * d_cosim takes the first element of each vector as its MSB
 acore [d_rdy d_bod d_t4 d_t3 d_t2 d_t1 d_t0 d_pd d_tm d_tclk]
-+ [d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_c4 d_c3 d_c2 d_c1 d_c0] trim_sar_cosim
++ [d_srch d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_c4 d_c3 d_c2 d_c1 d_c0] trim_sar_cosim
 
-aout [d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_c4 d_c3 d_c2 d_c1 d_c0]
-+ [tc4_a tc3_a tc2_a tc1_a tc0_a c4_a c3_a c2_a c1_a c0_a] dac_out
+aout [d_srch d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_c4 d_c3 d_c2 d_c1 d_c0]
++ [srch_a tc4_a tc3_a tc2_a tc1_a tc0_a c4_a c3_a c2_a c1_a c0_a] dac_out
 
 * The high level is the corner's DVDD12. A fixed 1.08 V left the input stage of
 * a driver half on at 1.32 V, about 0.5 uA in power-down at fast_hot.
@@ -45,4 +45,5 @@ xbt1 TCODE1 tc1_a DVDD_SW VSS sg13g2_buf_1
 xbt2 TCODE2 tc2_a DVDD_SW VSS sg13g2_buf_1
 xbt3 TCODE3 tc3_a DVDD_SW VSS sg13g2_buf_1
 xbt4 TCODE4 tc4_a DVDD_SW VSS sg13g2_buf_1
+xbsr SEARCH srch_a DVDD_SW VSS sg13g2_buf_1
 .ends

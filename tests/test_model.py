@@ -97,3 +97,8 @@ def test_pin_threshold_fails_without_a_trip():
     waves = {"time": time, "v(avdd33)": np.full_like(time, 3.0), "v(bod33)": np.zeros_like(time)}
     with pytest.raises(ValueError):
         model.pin_threshold(waves, (0.0, 40e-6), 1.2)
+
+
+def test_model_card_leaves_the_search_tap_to_the_search():
+    card = model.model_card({"tap33_fall": 0.18044, "tap33_search": 0.18076, "vbg27": 1.2})
+    assert card == "tap33_fall=0.18044 vbg27=1.2"

@@ -11,7 +11,8 @@ C {devices/iopin.sym} -200 -310 0 0 {name=p4 lab=Y3}
 C {devices/iopin.sym} -200 -280 0 0 {name=p5 lab=Y2}
 C {devices/iopin.sym} -200 -250 0 0 {name=p6 lab=Y1}
 C {devices/iopin.sym} -200 -220 0 0 {name=p7 lab=Y0}
-T {Holds five lines at 0 V while SLEEP is high, with the rail of their drivers off. The gates take SLEEP, the control of the header itself, so a clamp is on only while its driver has no supply} -200 -560 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -200 -190 0 0 {name=p8 lab=Y5}
+T {Holds six lines at 0 V while SLEEP is high, with the rail of their drivers off. The gates take SLEEP, the control of the header itself, so a clamp is on only while its driver has no supply. In the macro one instance holds the five code lines and SEARCH, the other the five TCODE lines, with its Y5 tied to VSS} -200 -560 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 -300 0 0 {name=MN4
 w=0.3u
 l=0.45u
@@ -72,3 +73,15 @@ C {devices/lab_pin.sym} 1120 -300 0 0 {name=l18 sig_type=std_logic lab=SLEEP}
 C {devices/lab_pin.sym} 1160 -270 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1160 -300 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {as MN4} 1180 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 -300 0 0 {name=MN5
+w=0.3u
+l=0.45u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 -330 0 0 {name=l21 sig_type=std_logic lab=Y5}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=l22 sig_type=std_logic lab=SLEEP}
+C {devices/lab_pin.sym} 1420 -270 0 0 {name=l23 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 -300 0 0 {name=l24 sig_type=std_logic lab=VSS}
+T {as MN4} 1440 -260 0 0 0.2 0.2 {}

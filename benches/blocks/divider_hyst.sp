@@ -4,7 +4,9 @@ divider thresholds and hysteresis, each divider with its comparator, VREF = 0.53
 
 * Three slow sweeps of both rails, AVDD33 at 0.25 mV/us and DVDD12 at 0.1 mV/us:
 * normal, TM33 high (from 1.4 ms) and HOLD high (2.8 to 4.2 ms). Then 100 mV/us falls
-* through the real dividers, and power-down from 4.27 ms.
+* through the real dividers, and power-down from 4.27 ms. A second AVDD33 divider
+* with SRCH33 held high, on its own comparator, gives the shift of the search tap
+* from the TM33-high sweep.
 Vavdd avdd_src 0 pwl(0 {vdd} 10u {vdd} 30u 3.00 630u 2.85 1310u 3.02
 + 1420u 3.00 2020u 2.85 2700u 3.02
 + 2820u 3.00 3420u 2.85 4100u 3.02
@@ -44,18 +46,23 @@ Rpd pd_src PD33 1k
 Rpdb pdb_src PDB33 1k
 Rtm tm_src TM33 1k
 Rhold hold_src HOLD 1k
+Bsrch srch_src 0 V = v(AVDD33)
+Rsrch srch_src SRCH33 1k
 
-XDA avdd_div 0 PD33 tapf_a tapr_a divider_avdd
+XDA avdd_div 0 PD33 tapf_a tapr_a 0 divider_avdd
 XCA avdd_cmpa 0 VBP VBN tapf_a tapr_a VREF TM33 HOLD out_a comparator
+XDS AVDD33 0 PD33 tapf_s tapr_s SRCH33 divider_avdd
+XCS AVDD33 0 VBP VBN tapf_s tapr_s VREF TM33 HOLD out_s comparator
 XDD dvdd_div 0 PDB33 tapf_d tapr_d divider_dvdd
 XCD avdd_cmpd 0 VBP VBN tapf_d tapr_d VREF TM33 HOLD out_d comparator
 Couta out_a 0 15f
+Couts out_s 0 15f
 Coutd out_d 0 15f
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save AVDD33 DVDD12 out_a out_d tapf_d i(Vida) i(Vidd) i(Vica) i(Vicd)
+save AVDD33 DVDD12 out_a out_d out_s tapf_d i(Vida) i(Vidd) i(Vica) i(Vicd)
 tran 20n 4400u 0 200n
 
 * thresholds: normal, TM33 high, HOLD high
@@ -63,6 +70,8 @@ meas tran a_fall_normal find v(AVDD33) when v(out_a)=1.2 fall=1 td=30u
 meas tran a_rise_normal find v(AVDD33) when v(out_a)=1.2 rise=1 td=630u
 meas tran a_fall_tm find v(AVDD33) when v(out_a)=1.2 fall=1 td=1420u
 meas tran a_rise_tm find v(AVDD33) when v(out_a)=1.2 rise=1 td=2020u
+meas tran s_fall_tm find v(AVDD33) when v(out_s)=1.2 fall=1 td=1420u
+meas tran s_rise_tm find v(AVDD33) when v(out_s)=1.2 rise=1 td=2020u
 meas tran a_fall_hold find v(AVDD33) when v(out_a)=1.2 fall=1 td=2820u
 meas tran a_rise_hold find v(AVDD33) when v(out_a)=1.2 rise=1 td=3420u
 meas tran d_fall_normal find v(DVDD12) when v(out_d)=1.2 fall=1 td=30u
@@ -95,6 +104,7 @@ let avdd_fall_mv = a_fall_normal*1e3
 let avdd_rise_mv = a_rise_normal*1e3
 let avdd_hyst_mv = (a_rise_normal - a_fall_normal)*1e3
 let avdd_hyst_tm_mv = (a_rise_tm - a_fall_tm)*1e3
+let search_shift_mv = (a_fall_tm + a_rise_tm - s_fall_tm - s_rise_tm)*0.5e3
 let avdd_hold_fall_mv = a_fall_hold*1e3
 let avdd_hold_rise_mv = a_rise_hold*1e3
 let dvdd_fall_mv = d_fall_normal*1e3
@@ -113,7 +123,7 @@ let div_avdd_pd_na = i_pd_avdd*1e9
 let div_dvdd_pd_na = i_pd_dvdd*1e9
 print avdd_fall_mv avdd_rise_mv avdd_hyst_mv avdd_hyst_tm_mv avdd_hold_fall_mv avdd_hold_rise_mv
 print dvdd_fall_mv dvdd_rise_mv dvdd_hyst_mv dvdd_hyst_tm_mv dvdd_hold_fall_mv dvdd_hold_rise_mv
-print avdd_detect_us dvdd_detect_us a_release_min d_release_min
+print avdd_detect_us dvdd_detect_us a_release_min d_release_min search_shift_mv
 print supply_avdd supply_dvdd div_avdd_ua div_dvdd_ua cmp_avdd_ua cmp_dvdd_ua
 print div_avdd_pd_na div_dvdd_pd_na tap_pd_dvdd
 .endc

@@ -19,9 +19,9 @@ vtrim4 trim4 0 pwl(0 0 1u {dvdd})
 
 xhdr dvdd 0 pd pdn sleep dvdd_sw sw_ready logic_header
 xsar dvdd_sw 0 tclk tm pd sw_ready trim4 0 0 0 0 bod33
-+ code4 code3 code2 code1 code0 tcode4 tcode3 tcode2 tcode1 tcode0 trim_sar
-xclc sleep 0 code4 code3 code2 code1 code0 output_clamp
-xclt sleep 0 tcode4 tcode3 tcode2 tcode1 tcode0 output_clamp
++ code4 code3 code2 code1 code0 tcode4 tcode3 tcode2 tcode1 tcode0 search trim_sar
+xclc sleep 0 code4 code3 code2 code1 code0 search output_clamp
+xclt sleep 0 tcode4 tcode3 tcode2 tcode1 tcode0 0 output_clamp
 
 * die model: the threshold passes 2.90 V between codes 13 and 14, and BOD33
 * settles 1 us after the code (a high BOD33 clears the bit under test)

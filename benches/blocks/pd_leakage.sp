@@ -33,6 +33,9 @@ xuc1 a_uc1 d_uc1 VSS pd33 pdb33 code1 c33_1 cb33_1 level_up
 vauc0 AVDD33 a_uc0 0
 vduc0 DVDD12 d_uc0 0
 xuc0 a_uc0 d_uc0 VSS pd33 pdb33 code0 c33_0 cb33_0 level_up
+vausr AVDD33 a_usr 0
+vdusr DVDD12 d_usr 0
+xusr a_usr d_usr VSS pd33 pdb33 search srch33 srchb33 level_up
 
 * reference
 vabias AVDD33 a_bias 0
@@ -46,7 +49,7 @@ cwvref vref VSS 20f
 
 * rail sensing
 vadiv33 AVDD33 a_div33 0
-xdiv33 a_div33 VSS pd33 tapf33 tapr33 divider_avdd
+xdiv33 a_div33 VSS pd33 tapf33 tapr33 srch33 divider_avdd
 vddiv12 DVDD12 d_div12 0
 xdiv12 d_div12 VSS pdb33 tapf12 tapr12 divider_dvdd
 vacmp33 AVDD33 a_cmp33 0
@@ -78,8 +81,8 @@ xdready a_dready d_dready VSS ready ready_c level_down
 * core logic asleep
 vdhdr DVDD12 d_hdr 0
 xhdr d_hdr VSS PD pdn sleep dvdd_sw sw_ready logic_header
-xclc sleep VSS code4 code3 code2 code1 code0 output_clamp
-xclt sleep VSS TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 output_clamp
+xclc sleep VSS code4 code3 code2 code1 code0 search output_clamp
+xclt sleep VSS TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 VSS output_clamp
 
 * outputs
 vdrst DVDD12 d_rst 0
@@ -92,7 +95,7 @@ xbod12 d_bod12 VSS good12_c pdn BOD12 flag_driver
 * trim search, on the switched rail
 vdsar dvdd_sw d_sar 0
 xsar d_sar VSS TCLK TM PD sw_ready TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 BOD33
-+ code4 code3 code2 code1 code0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 trim_sar
++ code4 code3 code2 code1 code0 TCODE4 TCODE3 TCODE2 TCODE1 TCODE0 search trim_sar
 .ends
 
 * supplies and pins as in benches/macro_fixture.spi

@@ -28,7 +28,8 @@ module trim_sar_reset_tb;
     logic       die_model = 1'b0;
     logic [4:0] code;
     logic [4:0] tcode;
-    logic [9:0] unknown = '0;
+    logic       search;
+    logic [10:0] unknown = '0;
     logic [4:0] clean_result;
     int         failures = 0;
 
@@ -40,7 +41,8 @@ module trim_sar_reset_tb;
         .trim    (rail_up ? trim : 5'bxxxxx),
         .bod33   (rail_up ? bod33 : 1'bx),
         .code    (code),
-        .tcode   (tcode)
+        .tcode   (tcode),
+        .search  (search)
     );
 
     always #(PERIOD / 2.0) tclk = ~tclk;
@@ -56,6 +58,7 @@ module trim_sar_reset_tb;
             if ($isunknown(code[bit_index])) unknown[bit_index] = 1'b1;
             if ($isunknown(tcode[bit_index])) unknown[5 + bit_index] = 1'b1;
         end
+        if ($isunknown(search)) unknown[10] = 1'b1;
     endtask
 
     task automatic sampled_edges(int count);

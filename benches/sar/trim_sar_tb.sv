@@ -25,6 +25,7 @@ module trim_sar_tb;
     logic       bod33 = 1'b0;
     logic [4:0] code;
     logic [4:0] tcode;
+    logic       searching;
 
     realtime period = FAST_PERIOD;
     realtime latency = LATENCIES[0];
@@ -41,7 +42,8 @@ module trim_sar_tb;
         .trim    (trim),
         .bod33   (bod33),
         .code    (code),
-        .tcode   (tcode)
+        .tcode   (tcode),
+        .search  (searching)
     );
 
     always #(period / 2.0) tclk = ~tclk;
@@ -66,12 +68,15 @@ module trim_sar_tb;
     task automatic check_idle();
         check("code", code, trim);
         check("tcode", tcode, 5'b00000);
+        check("search", 5'(searching), 5'b00000);
     endtask
 
     // state after edge n of a search counted from its release
     task automatic check_edge(int edge_count);
         if (edge_count < 3) check("code", code, trim);
         if (edge_count == 3) check("code", code, 5'b10000);
+        // SEARCH from the second edge, through the decision of the LSB on the eighth
+        check("search", 5'(searching), 5'(edge_count >= 2 && edge_count < 8));
         if (edge_count < 8) begin
             check("tcode", tcode, 5'b00000);
         end else begin

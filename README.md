@@ -23,6 +23,7 @@ not move with temperature or process.
  PD ─► level_up_pd ─ pd33 (asserted without DVDD12) ─► every AVDD33-side block, level_up resets
  power_on_clamp ─ POR ─► bias and bandgap held off, startup_hold ─ HOLD ─► taps and deglitch
  trim_sar (d_cosim, on DVDD_SW): TM ? search : TRIM ─► code[4:0], result ─► TCODE[4:0]
+                                 SEARCH ─► level_up ─► divider_avdd (one trim unit shorted)
  PD ─► logic_header ─ PDN ─► reset_driver, flag_driver; SLEEP ─► DVDD_SW header off, output_clamp
 ```
 
@@ -31,8 +32,10 @@ cells are xschem schematics in `xschem/`, the top level `spice/reed_sentry.spice
 only wires them, and `rtl/trim_sar.sv` is the trim search, run in ngspice
 through d_cosim with kit buffers and in Verilator. The trim search and its
 buffers run from DVDD_SW, a rail that logic_header switches off in power-down
-with a thick-oxide header, while output_clamp holds the code lines and TCODE
-at 0 V. SW_READY keeps the search in reset until about 1 us after the rail is
+with a thick-oxide header, while output_clamp holds the code lines, SEARCH and
+TCODE at 0 V. While the search runs, SEARCH shorts one trim unit of the AVDD33
+divider, so the forced 2.90 V reads about 5 mV (half a trim step) high and the
+search ends on the code nearer 2.90 V. SW_READY keeps the search in reset until about 1 us after the rail is
 back. Without DVDD12 the PD shifter rests in power-down and resets the other
 shifters, so the AVDD33 side draws leakage only. The output drivers are skewed toward their asserted level,
 so RSTn, BOD33 and BOD12 read asserted from DVDD12 = 0 V up.

@@ -155,6 +155,35 @@ from 27 C is the rest. A search that ends on the nearer of the two codes
 would centre the quantisation and give about 5 mV more room on the low side,
 and a 16 + 128 array would cut the drift by about 30%.
 
+## The search ends on the nearer code
+
+trim_sar keeps a bit whenever BOD33 reads low, so a plain search ends on the
+largest code whose threshold lies at or below the forced 2.90 V, and the
+trimmed threshold at 27 C sits up to one step (about 9.8 mV) under the target.
+The search now compares a tap half a step high instead. trim_sar raises SEARCH
+from the second TCLK edge until the last decision, a level_up takes it to
+AVDD33, and a 5u/0.45u thick-oxide switch in divider_avdd shorts RS, one of
+the five fine units T, which now sits just above TAPF. While it is shorted,
+TAPF reads the forced rail 0.177% high at tt (5.2 mV at 2.90 V), 0.178% at
+slow_cold and 0.170% at fast_hot (the tap33_search fit of the model bench, and
+the divider_hyst design bench at tt). The string keeps its total, so no
+threshold moves outside the search.
+
+`signoff sim` of the trim bench at tt (12 samples, extracted drawn core) then
+gave trimmed thresholds of 2.8935 to 2.9047 V at 27 C, 2.8931 to 2.9036 V at
+0 C and 2.8858 to 2.9163 V at 85 C, all within the +-20 mV target, and the 27 C
+errors now straddle the target (-6.5 to +4.7 mV). The drift to 85 C is the
+larger part of what is left: 11.6 mV on tt sample 1.
+
+The new devices change the order in which ngspice draws each device's
+mismatch, so every sample is a different die from those of earlier runs. The
+12 tt dice of this run have an untrimmed mean of 2.937 V and a sigma of 43.5 mV
+(1.5%), against 2.9145 V and 26.9 mV for the 12 tt dice at 4c5e3a9. Two of
+them lie more than 3% high (3.0115 and 2.9926 V) and one search ends at
+code 5. In the whole run at 4c5e3a9 the mean of each corner's dice sat 15 to
+18 mV above that corner's threshold without mismatch (thresh bench), so
+mismatch also moves the mean, and this tt run's mean lies 39 mV above it.
+
 ## Centring over the corners
 
 Without mismatch, at TRIM = 10000, the untrimmed threshold sat at 2.9053 V

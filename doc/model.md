@@ -41,13 +41,17 @@ block simulations on the corner's netlists:
 | vbg27, vbg_tc1, vbg_tc2 | bias, bandgap and ladder load, VBG at 0, 27 and 85 C |
 | ladder_mid, ladder_slope | trim_ladder from an ideal VBG, VREF/VBG at all 32 codes, a straight line through them (residual printed) |
 | tap33_fall, tap33_rise, tap12_fall, tap12_rise | both dividers at their thresholds (2.90 and 2.96 V, 1.05 and 1.06 V) |
+| tap33_search | the AVDD33 divider at 2.90 V with SRCH33 high, for the search only |
 | cmp_offset, cmp_gain | one comparator with its own bias cell at 2.90 V, the tap falling and rising through VREF at the slope of a 5 mV/us AVDD33 ramp |
 | deglitch_rise, deglitch_fall, hold_time | deglitch and start-up hold with the bias cell, input steps and PD falling |
 | iq33_active, iq12_active, iq33_down, iq12_down | the whole macro, the run that the model is compared with |
 
-The model then runs the production search at 27 C on itself, and the model and
-the whole transistor macro go through the same pass at the corner temperature
-with that code: AVDD33 from 2.99 V down to 2.81 V and back to 3.00 V at
+The model then runs the production search at 27 C on itself, with AVDD33 held
+higher than 2.90 V by the ratio tap33_search/tap33_fall, because the divider
+compares its search tap (one trim unit shorted) while trim_sar searches. That
+ratio comes from the divider fit too but is not a parameter of the model card.
+The model and the whole transistor macro go through the same pass at the
+corner temperature with that code: AVDD33 from 2.99 V down to 2.81 V and back to 3.00 V at
 5 mV/us with TM high, the threshold being the mean of the two BOD33 edges. The
 difference is model.vth33_error_mv (row model_agreement, 10 mV, aim 2 mV).
 The model's own threshold and hysteresis have rows of their own.
