@@ -340,7 +340,8 @@ the part; those parts are on the pending list.
      - sar_bench (row logic_bench): Icarus wakes four times with every flop
        and input unknown while the rail is down and compares each search
        with a clean one, and the Verilator bench pulses SW_READY;
-       benches/blocks/logic_header_wake.sp.
+       benches/blocks/logic_header_wake.sp. Whole run at 63973b4: 0
+       failures, 0 unknown outputs.
    * - 31
      - Standby entered without a finished continuous wake: PD falling with
        STBY high would release RSTn only after two samples (1 to 4 ms against
@@ -374,7 +375,8 @@ the part; those parts are on the pending list.
      - The header's control is one node, SLEEP. Today PD alone drives it, and
        standby will drive it between samples too. In power-down trim_sar's
        cells and buffers now draw 0.23 nA at fast_hot, and the whole macro
-       6.1 nA against the 30 nA goal.
+       6.2 nA at fast_hot against the 30 nA goal and 0.46 nA at tt (whole
+       run at 63973b4).
      - iq bench, rows power_down and power_down_fast_hot, with the gate
        netlist behind its header; standby_iq once standby is built.
    * - 35
@@ -384,8 +386,9 @@ the part; those parts are on the pending list.
      - output_clamp holds the code lines and TCODE at 0 V from SLEEP, the
        header's own control, so a clamp is on only while the buffers are
        off.
-     - iq bench (power-down with TRIM = 10000); standby_iq with
-       TRIM = 11111 once standby is built.
+     - iq bench (power-down with TRIM = 10000), whole run at 63973b4;
+       standby_iq with TRIM = 11111 once standby is built. SEARCH, which
+       also drives an AVDD33 shifter, is clamped the same way.
    * - 36
      - At slow_cold VBG is within 0.5% only 7.5 us after wake, where the
        hold ends at 7.4 us. A held-good rail in standby sits on its falling
@@ -420,8 +423,12 @@ the part; those parts are on the pending list.
        one fine unit, which centres the untrimmed threshold over the
        corners. In the whole run at 4c5e3a9 the untrimmed threshold spread
        0.84 to 1.11% sigma, all 36 samples within 3% and every search 7 to
-       18; one trimmed sample lay 0.7 mV outside the +-20 mV target (pending
-       list).
+       18; one trimmed sample lay 0.7 mV outside the +-20 mV target. The
+       search now ends on the nearer code, because SEARCH shorts one fine
+       unit of divider_avdd while it runs. In the whole run at 63973b4 the
+       untrimmed threshold spread 0.67 to 0.91% sigma, every search ended 10
+       to 21, and every trimmed threshold lay within 15 mV of 2.90 V at 0,
+       27 and 85 C.
      - trim bench at every corner with 12 samples: untrimmed_fall and
        trim_code_margin (printed), the trimmed rows; thresh bench, row
        untrimmed_nominal and its planted fault (Rptat units drawn 51.6 um);
@@ -434,7 +441,6 @@ the hysteresis fault of divider_avdd is planted a second time against
 model_hysteresis. ``make trim`` runs on the extracted netlists of the drawn
 cells, as sign-off does.
 
-The whole run must finish within 90 minutes on this 8-core machine. The last
-complete one took 91 minutes with other work on the machine, so that budget is
-not shown to be met; doc/cpu_budget.md records where the time goes and what was
-tried.
+The whole run must finish within 90 minutes on this 8-core machine. The run at
+63973b4 took 86 minutes, part of it shared with design runs of our own, and
+doc/cpu_budget.md records where the time goes and what was tried.

@@ -165,24 +165,35 @@ from the second TCLK edge until the last decision, a level_up takes it to
 AVDD33, and a 5u/0.45u thick-oxide switch in divider_avdd shorts RS, one of
 the five fine units T, which now sits just above TAPF. While it is shorted,
 TAPF reads the forced rail 0.177% high at tt (5.2 mV at 2.90 V), 0.178% at
-slow_cold and 0.170% at fast_hot (the tap33_search fit of the model bench, and
-the divider_hyst design bench at tt). The string keeps its total, so no
-threshold moves outside the search.
+slow_cold and 0.170% at fast_hot (the tap33_search fit of the model bench in
+the whole run below; the divider_hyst design bench reads 5.2 mV at tt). The
+string keeps its total, so no threshold moves outside the search: the thresh
+bench reads the untrimmed threshold without mismatch within 0.01 mV of its
+value at 4c5e3a9 at every corner.
 
-`signoff sim` of the trim bench at tt (12 samples, extracted drawn core) then
-gave trimmed thresholds of 2.8935 to 2.9047 V at 27 C, 2.8931 to 2.9036 V at
-0 C and 2.8858 to 2.9163 V at 85 C, all within the +-20 mV target, and the 27 C
-errors now straddle the target (-6.5 to +4.7 mV). The drift to 85 C is the
-larger part of what is left: 11.6 mV on tt sample 1.
+The whole `.ci/run` at commit 63973b4 (extracted drawn core, 12 mismatch
+samples at each corner) gave the figures below from its trim sessions. The
+new devices change the order in which ngspice draws each device's mismatch,
+so these are other dice than those of earlier runs.
 
-The new devices change the order in which ngspice draws each device's
-mismatch, so every sample is a different die from those of earlier runs. The
-12 tt dice of this run have an untrimmed mean of 2.937 V and a sigma of 43.5 mV
-(1.5%), against 2.9145 V and 26.9 mV for the 12 tt dice at 4c5e3a9. Two of
-them lie more than 3% high (3.0115 and 2.9926 V) and one search ends at
-code 5. In the whole run at 4c5e3a9 the mean of each corner's dice sat 15 to
-18 mV above that corner's threshold without mismatch (thresh bench), so
-mismatch also moves the mean, and this tt run's mean lies 39 mV above it.
+| Corner | Untrimmed mean | Untrimmed sigma | Untrimmed range | TCODE |
+|---|---|---|---|---|
+| tt | 2.9057 V | 21.6 mV (0.74%) | 2.8630 to 2.9437 V | 12 to 20 |
+| slow_cold | 2.9186 V | 19.5 mV (0.67%) | 2.8801 to 2.9529 V | 10 to 19 |
+| fast_hot | 2.8919 V | 26.3 mV (0.91%) | 2.8402 to 2.9379 V | 12 to 21 |
+
+| Temperature | Lowest trimmed threshold | Highest trimmed threshold |
+|---|---|---|
+| 27 C | 2.8925 V (-7.5 mV, tt sample 2) | 2.9075 V (+7.5 mV, slow_cold sample 11) |
+| 0 C | 2.8912 V (-8.8 mV, fast_hot sample 12) | 2.9092 V (+9.2 mV, slow_cold sample 11) |
+| 85 C | 2.8868 V (-13.2 mV, fast_hot sample 6) | 2.9141 V (+14.1 mV, slow_cold sample 5) |
+
+The 27 C errors now straddle the target, and every trimmed threshold lies
+within the +-20 mV target with at least 5.9 mV to spare. What is left is the
+npn13G2 array's drift from 27 C, -13.6 to +9.5 mV at 85 C (sigma 5.5 mV) and
+-6.1 to +4.1 mV at 0 C on these dice.
+The untrimmed_fall and trim_code_margin stretch rows hold on all 36 samples
+again.
 
 ## Centring over the corners
 

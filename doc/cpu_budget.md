@@ -15,6 +15,8 @@ mismatch sample, take two thirds of the CPU time.
 | 27f36e3 | stopped by hand after 76 min | not taken | core PASS, reed_sentry not finished | first amplifier again; five benches had already stopped at slow_cold (initial operating point) |
 | f3a7d16 | 86 min (5169 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
 | 4c5e3a9 | 84.5 min (5068 s) | 10.1 h (user 36,214 s, system 135 s) | core PASS, reed_sentry FAIL | 60u/4u bandgap pair; sim at fast_hot stopped at 12.9 us at an npn13G2 during the slow AVDD33 ramp; idle machine |
+| b71c9b5 | 82 min (4914 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
+| 63973b4 | 86 min (5175 s) | 9.6 h (user 34,470 s, system 119 s) | core PASS, reed_sentry PASS | search on the nearer code; a helper's bandgap runs (one core) and, for about 25 minutes, three runs of our own shared the machine |
 
 Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
 clean clone with ../shared beside it and an empty HOME.
@@ -23,39 +25,41 @@ clean clone with ../shared beside it and an empty HOME.
 
 Each run is one single-threaded ngspice (or one tool) on its own core, so its
 wall time from its command file to its log is close to its CPU time. The sums
-below come from the run folders of the whole run at 4c5e3a9, where every bench
-and fault ran, eight at once, on an otherwise idle machine. The sim run at
-fast_hot stopped early, so its share is low by about 10 minutes.
+below come from the run folders of the whole run at 63973b4, where every bench
+and fault ran, eight at once. A fault's count holds its build and patch
+commands as well as its simulations.
 
-| Bench or fault | Runs | Sum (s) | Longest (s) |
+| Bench or fault | Commands | Sum (s) | Longest (s) |
 |---|---|---|---|
-| trim | 36 | 23,203 | 740 (tt sample 4) |
-| sim | 3 | 1,872 | 707 (slow_cold) |
-| trimcode | 36 | 1,517 | 46 |
-| lowrail | 3 | 1,349 | 465 |
-| wake | 3 | 1,288 | 432 |
-| fault rptat_length (thresh) | 3 | 996 | 402 |
-| fault hysteresis_count (thresh) | 3 | 989 | 398 |
-| fault hysteresis_count_model (model) | 3 | 876 | 354 |
-| thresh | 3 | 618 | 218 |
-| detect | 3 | 581 | 220 |
-| model | 3 | 574 | 202 |
-| iq | 3 | 445 | 178 |
-| offset_start | 3 | 436 | 152 |
-| ramp | 3 | 387 | 136 |
-| sar_flow | 1 | 132 | 132 |
-| loop | 3 | 46 | 30 |
-| fault search_sync (sar_bench) | 1 | 44 | 23 |
-| sar_bench | 1 | 20 | 20 |
-| core.toml: bandgap, ladder, comparator, layout fault, DRC | 36 each | 2,439 | |
+| trim | 36 | 25,500 | 842 (tt sample 5) |
+| sim | 3 | 2,283 | 773 (slow_cold) |
+| trimcode | 36 | 1,202 | 39 |
+| wake | 3 | 1,132 | 380 |
+| lowrail | 3 | 1,045 | 361 |
+| fault hysteresis_count (thresh) | 12 | 850 | 334 |
+| fault rptat_length (thresh) | 12 | 840 | 330 |
+| fault hysteresis_count_model (model) | 12 | 745 | 293 |
+| thresh | 3 | 613 | 216 |
+| detect | 3 | 515 | 191 |
+| model | 3 | 487 | 171 |
+| fault ladder_unit_size (core.toml) | 41 | 397 | 50 |
+| iq | 3 | 394 | 139 |
+| offset_start | 3 | 356 | 124 |
+| ramp | 3 | 307 | 106 |
+| sar_flow | 1 | 113 | 113 |
+| loop | 3 | 39 | 26 |
+| fault search_sync (sar_bench) | 3 | 33 | 17 |
+| sar_bench | 1 | 18 | 18 |
+| core.toml: bandgap, ladder, comparator, DRC | 111 | 2,188 | 54 |
 
-The sum of every run is 37,800 s against 36,350 s of CPU from /usr/bin/time
-for the whole `.ci/run`. The trim sessions are 61% of it, and the longest
-session, 12.3 minutes, is within a third of trim's 45 minutes. The larger
-bandgap pair cost nothing measurable: the trim sessions took 23,200 s against
-24,300 s at 33e113d, where the machine was also loaded. Within a session the fourth power-up (the DVDD12 and untrimmed passes at the
+The sum of every run is 39,070 s against 34,590 s of CPU from /usr/bin/time
+for the whole `.ci/run`; the difference is the wait of runs that shared a core
+with the other work on the machine. The trim sessions are 65% of it, and the
+longest session, 14.0 minutes, is within a third of trim's 45 minutes but
+close to it, on a loaded machine (12.3 minutes on an idle one at 4c5e3a9).
+Within a session the fourth power-up (the DVDD12 and untrimmed passes at the
 corner's own temperature, about 150 s a sample) costs most. The two thresh
-faults together cost 33 CPU-minutes, and aiming them at a shorter bench is
+faults together cost 28 CPU-minutes, and aiming them at a shorter bench is
 the cheapest saving left.
 
 ## Cost of one time point

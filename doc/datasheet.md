@@ -29,74 +29,79 @@ reed-sentry is a trimmed supply supervisor for IHP SG13G2. It watches the 3.3 V 
 
 ## Electrical characteristics
 
-Every figure below comes from the sign-off run of commit 2746fe5 (signoff run of signoff/reed_sentry.toml, verdict PASS, and of signoff/core.toml, verdict PASS). Rows with samples hold 12 mismatch samples at each corner. 'Transistors, drawn core extracted' means the whole macro in ngspice with the bandgap, trim_ladder and comparator from their extracted layouts and every other cell from its schematic; the sign-off table labels these figures 'schematic', because the configuration is of kind models. Least and greatest name the corner and sample where they were seen, and the typical figure is the tt value or the mean of the tt samples.
+Every figure below comes from the sign-off run of commit 63973b4 (signoff run of signoff/reed_sentry.toml, verdict PASS, and of signoff/core.toml, verdict PASS). Rows with samples hold 12 mismatch samples at each corner. 'Transistors, drawn core extracted' means the whole macro in ngspice with the bandgap, trim_ladder and comparator from their extracted layouts and every other cell from its schematic; the sign-off table labels these figures 'schematic', because the configuration is of kind models. Least and greatest name the corner and sample where they were seen, and the typical figure is the tt value or the mean of the tt samples.
 
 | Figure | Limit | Least | Typical (tt) | Greatest | Source | Status |
 |---|---|---|---|---|---|---|
 | Whole macro through AVDD33 ramps, a brown-out dip, DVDD12 ramp and droop and a PD cycle: RSTn, BOD33 and BOD12 states that differ from the expected ones | at most 0 | 0 (tt) | 0 | 0 (tt) | transistors, drawn core extracted | met |
 | The same whole-macro run at every corner | at most 0 | 0 (tt) | 0 | 0 (tt) | transistors, drawn core extracted | met |
-| AVDD33 falling threshold after the production trim, at 27 C | 2.857 to 2.943 V | 2.889 V (tt sample 7) | 2.896 V | 2.927 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
-| AVDD33 falling threshold after the production trim, at 0 C | 2.857 to 2.943 V | 2.887 V (slow_cold sample 4) | 2.894 V | 2.918 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
-| AVDD33 falling threshold after the production trim, at 85 C | 2.857 to 2.943 V | 2.881 V (fast_hot sample 8) | 2.895 V | 2.941 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
-| AVDD33 hysteresis, rising less falling threshold | 40 to 80 mV | 60.15 mV (fast_hot) | 60.5 mV | 60.83 mV (slow_cold) | transistors, drawn core extracted | met |
-| DVDD12 falling threshold, corrected only by the shared AVDD33 trim | 1.02 to 1.08 V | 1.031 V (fast_hot sample 3) | 1.044 V | 1.052 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
-| DVDD12 rising threshold after the shared trim, below the lowest DVDD12 in use | at most 1.08 V | 1.04 V (fast_hot sample 3) | 1.054 V | 1.061 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
-| AVDD33 falling threshold before trim (TRIM = 10000) | 2.813 to 2.987 V | 2.799 V (fast_hot sample 7) | 2.91 V | 3.082 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | missed (stretch) |
-| Largest AVDD33 threshold step between adjacent trim codes, scaled to 2.90 V | at most 10 mV | 9.769 mV (slow_cold sample 3) | 9.817 mV | 9.875 mV (fast_hot sample 10), 36 runs | transistors, drawn core extracted | met |
-| Threshold drop from the midpoint of codes 01111 and 10000 to code 00000 | at least 5 % | 5.17 % (slow_cold sample 10) | 5.185 % | 5.205 % (fast_hot sample 6), 36 runs | transistors, drawn core extracted | met |
-| Threshold rise from the midpoint of codes 01111 and 10000 to code 11111 | at least 5 % | 5.168 % (slow_cold sample 4) | 5.187 % | 5.217 % (fast_hot sample 5), 36 runs | transistors, drawn core extracted | met |
-| Highest RSTn while AVDD33 ramps from 0 V in 100 us and is still below its own falling threshold | at most 0.1 V | 1.407e-06 V (tt) | 1.407e-06 V | 1.76e-06 V (fast_hot) | transistors, drawn core extracted | met |
-| PD falling to RSTn released, both rails good | at most 20 us | 4.496 us (fast_hot) | 6.548 us | 8.915 us (slow_cold) | transistors, drawn core extracted | met |
-| Highest RSTn after PD falls while AVDD33 is 100 mV or 10 mV under its falling threshold, or inside its hysteresis | at most 0.1 V | 2.033e-06 V (slow_cold) | 2.037e-06 V | 2.616e-06 V (fast_hot) | transistors, drawn core extracted | met |
-| PD falling to the bias current within 10% of its final value | at most 20 us | 1.791 us (fast_hot) | 5.367 us | 7.414 us (slow_cold) | transistors, drawn core extracted | met |
-| PD falling to the bandgap output within 0.5% of its final value | at most 20 us | 3.749 us (fast_hot) | 5.489 us | 7.538 us (slow_cold) | transistors, drawn core extracted | met |
-| AVDD33 crossing its falling threshold at 100 mV/us to RSTn asserted | at most 5 us | 2.377 us (fast_hot) | 3.223 us | 4.039 us (slow_cold) | transistors, drawn core extracted | met |
-| DVDD12 crossing its falling threshold at 100 mV/us to RSTn asserted | at most 5 us | 1.792 us (fast_hot) | 2.273 us | 2.654 us (slow_cold) | transistors, drawn core extracted | met |
-| Phase margin of the bandgap amplifier loop | at least 45 deg | 95.97 deg (fast_hot) | 101 deg | 105.5 deg (slow_cold) | transistors, drawn core extracted | met |
+| AVDD33 falling threshold after the production trim, at 27 C | 2.857 to 2.943 V | 2.892 V (tt sample 2) | 2.9 V | 2.908 V (slow_cold sample 11), 36 runs | transistors, drawn core extracted | met |
+| AVDD33 falling threshold after the production trim, at 0 C | 2.857 to 2.943 V | 2.891 V (fast_hot sample 12) | 2.899 V | 2.909 V (slow_cold sample 11), 36 runs | transistors, drawn core extracted | met |
+| AVDD33 falling threshold after the production trim, at 85 C | 2.857 to 2.943 V | 2.887 V (fast_hot sample 6) | 2.899 V | 2.914 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met |
+| AVDD33 hysteresis, rising less falling threshold | 40 to 80 mV | 59.93 mV (fast_hot) | 60.32 mV | 60.65 mV (slow_cold) | transistors, drawn core extracted | met |
+| DVDD12 falling threshold, corrected only by the shared AVDD33 trim | 1.02 to 1.08 V | 1.039 V (fast_hot sample 1) | 1.046 V | 1.053 V (tt sample 12), 36 runs | transistors, drawn core extracted | met |
+| DVDD12 rising threshold after the shared trim, below the lowest DVDD12 in use | at most 1.08 V | 1.048 V (fast_hot sample 1) | 1.056 V | 1.062 V (tt sample 12), 36 runs | transistors, drawn core extracted | met |
+| AVDD33 falling threshold before trim (TRIM = 10000) | 2.813 to 2.987 V | 2.84 V (fast_hot sample 11) | 2.906 V | 2.953 V (slow_cold sample 12), 36 runs | transistors, drawn core extracted | met (stretch) |
+| Largest AVDD33 threshold step between adjacent trim codes, scaled to 2.90 V | at most 10 mV | 9.763 mV (slow_cold sample 5) | 9.82 mV | 9.885 mV (fast_hot sample 3), 36 runs | transistors, drawn core extracted | met |
+| Threshold drop from the midpoint of codes 01111 and 10000 to code 00000 | at least 5 % | 5.162 % (slow_cold sample 5) | 5.185 % | 5.22 % (fast_hot sample 10), 36 runs | transistors, drawn core extracted | met |
+| Threshold rise from the midpoint of codes 01111 and 10000 to code 11111 | at least 5 % | 5.158 % (slow_cold sample 10) | 5.186 % | 5.21 % (fast_hot sample 3), 36 runs | transistors, drawn core extracted | met |
+| Highest RSTn while AVDD33 ramps from 0 V in 100 us and is still below its own falling threshold | at most 0.1 V | 1.407e-06 V (tt) | 1.407e-06 V | 1.777e-06 V (fast_hot) | transistors, drawn core extracted | met |
+| PD falling to RSTn released, both rails good | at most 20 us | 6.326 us (fast_hot) | 9.047 us | 12.12 us (slow_cold) | transistors, drawn core extracted | met |
+| Highest RSTn after PD falls while AVDD33 is 100 mV or 10 mV under its falling threshold, or inside its hysteresis | at most 0.1 V | 2.037e-06 V (slow_cold) | 2.077e-06 V | 3.703e-06 V (fast_hot) | transistors, drawn core extracted | met |
+| PD falling to the bias current within 10% of its final value | at most 20 us | 1.748 us (fast_hot) | 7.866 us | 10.62 us (slow_cold) | transistors, drawn core extracted | met |
+| PD falling to the bandgap output within 0.5% of its final value | at most 20 us | 6.046 us (fast_hot) | 8.466 us | 11.19 us (slow_cold) | transistors, drawn core extracted | met |
+| AVDD33 crossing its falling threshold at 100 mV/us to RSTn asserted | at most 5 us | 2.369 us (fast_hot) | 3.217 us | 4.036 us (slow_cold) | transistors, drawn core extracted | met |
+| DVDD12 crossing its falling threshold at 100 mV/us to RSTn asserted | at most 5 us | 1.795 us (fast_hot) | 2.274 us | 2.655 us (slow_cold) | transistors, drawn core extracted | met |
+| Phase margin of the bandgap amplifier loop | at least 45 deg | 64.94 deg (fast_hot) | 69.84 deg | 74.82 deg (slow_cold) | transistors, drawn core extracted | met |
 | Current from AVDD33 and DVDD12 together, both rails good, PD low | at most 20 uA | 10.18 uA (tt) | 10.18 uA | 10.18 uA (tt) | transistors, drawn core extracted | met |
-| Current from AVDD33 and DVDD12 together with PD high | at most 100 nA | 10.93 nA (tt) | 10.93 nA | 10.93 nA (tt) | transistors, drawn core extracted | met |
-| Power-down current at the fast corner and 85 C | at most 30 nA | 545.2 nA (fast_hot) |  | 545.2 nA (fast_hot) | transistors, drawn core extracted | missed (stretch) |
-| Verilog-A model AVDD33 falling threshold less the transistors', same corner | -10 to 10 mV | -0.8557 mV (tt) | -0.8557 mV | -0.6313 mV (slow_cold) | model against transistors, drawn core extracted | met |
+| Current from AVDD33 and DVDD12 together with PD high | at most 100 nA | 0.4594 nA (tt) | 0.4594 nA | 0.4594 nA (tt) | transistors, drawn core extracted | met |
+| Power-down current at the fast corner and 85 C | at most 30 nA | 6.184 nA (fast_hot) |  | 6.184 nA (fast_hot) | transistors, drawn core extracted | met (stretch) |
+| Verilog-A model AVDD33 falling threshold less the transistors', same corner | -10 to 10 mV | -1.23 mV (fast_hot) | -1.148 mV | -0.8089 mV (slow_cold) | model against transistors, drawn core extracted | met |
 | Failed checks of the trim controller's self-checking bench | at most 0 | 0 (tt) | 0 | 0 (tt) | RTL, Verilator and Icarus | met |
 | Outputs that stay unknown after reset in Icarus | at most 0 | 0 (tt) | 0 | 0 (tt) | RTL, Verilator and Icarus | met |
 | Router violations of the trim controller | at most 0 | 0 (tt) | 0 | 0 (tt) | routed gate netlist, OpenROAD | met |
-| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.3802 ns (tt) | 0.3802 ns | 0.3802 ns (tt) | routed gate netlist, OpenROAD | met |
-| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.1001 ns (tt) | 0.1001 ns | 0.1001 ns (tt) | routed gate netlist, OpenROAD | met |
+| Worst setup or hold slack at the slow corner with a 5% derate | at least 0 ns | 0.3892 ns (tt) | 0.3892 ns | 0.3892 ns (tt) | routed gate netlist, OpenROAD | met |
+| Worst setup or hold slack at the fast corner with a 5% derate | at least 0 ns | 0.1033 ns (tt) | 0.1033 ns | 0.1033 ns (tt) | routed gate netlist, OpenROAD | met |
 | BOD12 samples that differ from the DVDD12 state while AVDD33 lies between 1.5 and 2.0 V (correct outputs from 1.5 V) | at most 0 | 0 (tt) | 0 | 0 (tt) | transistors, drawn core extracted | met |
-| Highest RSTn while a rail is low, from DVDD12 = 0 V up, on DVDD12 ramps of 1 us, 100 us and 1 ms with AVDD33 at 0 V and at the corner level | at most 0.1 V | 0.02082 V (fast_hot) | 0.05904 V | 0.09247 V (slow_cold) | transistors, drawn core extracted | met |
+| Highest RSTn while a rail is low, from DVDD12 = 0 V up, on DVDD12 ramps of 1 us, 100 us and 1 ms with AVDD33 at 0 V and at the corner level | at most 0.1 V | 0.02091 V (fast_hot) | 0.05924 V | 0.09247 V (slow_cold) | transistors, drawn core extracted | met |
 | RSTn, BOD33 and BOD12 points that differ from the expected state, relative to DVDD12, on the same ramps | at most 0 | 0 (tt) | 0 | 0 (tt) | transistors, drawn core extracted | met |
-| AVDD33 current with DVDD12 at 0 V, after it was up | at most 100 nA | 0.1318 nA (tt) | 0.1318 nA | 0.1318 nA (tt) | transistors, drawn core extracted | met |
-| The same current at every corner, printed | at most 100 nA | 0.1318 nA (tt) | 0.1318 nA | 1.526 nA (fast_hot) | transistors, drawn core extracted | met (stretch) |
-| Cold start with the bandgap amplifier offset forced to +10 mV and -10 mV: AVDD33 at its level to VBG within 0.5% of its final value, the later of the two | at most 20 us | 0.439 us (fast_hot) | 3.867 us | 6.761 us (slow_cold) | transistors, drawn core extracted | met |
-| Bandgap output 38 us after the same cold starts, the lower of the two: the core has started (one that stays off sits near 0 V, and 10 mV of offset moves VBG by about 0.12 V) | at least 0.8 V | 0.9404 V (fast_hot) | 0.9438 V | 0.9478 V (slow_cold) | transistors, drawn core extracted | met |
-| The Verilog-A model's own AVDD33 falling threshold at the code that the trim search finds on the model, at the corner temperature | 2.857 to 2.943 V | 2.888 V (slow_cold) | 2.895 V | 2.895 V (tt) | model | met |
-| The Verilog-A model's own AVDD33 hysteresis, from a crossing with TM low less the lag of a TM-high pass | 40 to 80 mV | 60.24 mV (fast_hot) | 61.65 mV | 61.65 mV (tt) | model | met |
+| AVDD33 current with DVDD12 at 0 V, after it was up | at most 100 nA | 0.1364 nA (tt) | 0.1364 nA | 0.1364 nA (tt) | transistors, drawn core extracted | met |
+| The same current at every corner, printed | at most 100 nA | 0.1364 nA (tt) | 0.1364 nA | 1.55 nA (fast_hot) | transistors, drawn core extracted | met (stretch) |
+| Cold start with the bandgap amplifier offset forced to +10 mV and -10 mV: AVDD33 at its level to VBG within 0.5% of its final value, the later of the two | at most 20 us | 4.678 us (fast_hot) | 6.782 us | 10.48 us (slow_cold) | transistors, drawn core extracted | met |
+| Bandgap output 38 us after the same cold starts, the lower of the two: the core has started (one that stays off sits near 0 V, and 10 mV of offset moves VBG by about 0.12 V) | at least 0.8 V | 0.9376 V (fast_hot) | 0.9423 V | 0.9465 V (slow_cold) | transistors, drawn core extracted | met |
+| The Verilog-A model's own AVDD33 falling threshold at the code that the trim search finds on the model, at the corner temperature | 2.857 to 2.943 V | 2.891 V (slow_cold) | 2.897 V | 2.897 V (tt) | model | met |
+| The Verilog-A model's own AVDD33 hysteresis, from a crossing with TM low less the lag of a TM-high pass | 40 to 80 mV | 60.04 mV (fast_hot) | 60.27 mV | 60.32 mV (slow_cold) | model | met |
+| AVDD33 falling threshold at TRIM = 10000 without mismatch, within 1% of 2.90 V: at least 4.2% of the trim's range is left for mismatch at every corner | 2.871 to 2.929 V | 2.884 V (fast_hot) | 2.898 V | 2.912 V (slow_cold) | transistors, drawn core extracted | met |
+| The same threshold within 0.5% of 2.90 V, the design's own centring target | 2.8855 to 2.9145 V | 2.884 V (fast_hot) | 2.898 V | 2.912 V (slow_cold) | transistors, drawn core extracted | missed (stretch) |
+| Code that the production search ends at: six codes or more from either end of the trim, so every die is trimmed well inside its range | 6 to 25 | 10 (slow_cold sample 12) | 15.42 | 21 (fast_hot sample 11), 36 runs | transistors, drawn core extracted | met (stretch) |
+| The trimmed AVDD33 falling threshold at 27 C within 20 mV of 2.90 V, the design's own target inside the specification's 43 mV | 2.88 to 2.92 V | 2.892 V (tt sample 2) | 2.9 V | 2.908 V (slow_cold sample 11), 36 runs | transistors, drawn core extracted | met (stretch) |
+| The same at 0 C | 2.88 to 2.92 V | 2.891 V (fast_hot sample 12) | 2.899 V | 2.909 V (slow_cold sample 11), 36 runs | transistors, drawn core extracted | met (stretch) |
+| The same at 85 C | 2.88 to 2.92 V | 2.887 V (fast_hot sample 6) | 2.899 V | 2.914 V (slow_cold sample 5), 36 runs | transistors, drawn core extracted | met (stretch) |
 
 ### Drawn core alone
 
 | Figure | Limit | Least | Typical (tt) | Greatest | Source | Status |
 |---|---|---|---|---|---|---|
 | Largest step of the drawn trim ladder alone, scaled to the 2.90 V threshold | at most 10 mV | 9.77 mV (slow_cold sample 5) | 9.849 mV | 9.913 mV (fast_hot sample 3), 36 runs | extracted layout | met |
-| VBG change of the drawn bandgap from 0 to 85 C: the 33 mV that the trimmed threshold keeps of its 43 mV after quantisation, at VBG's scale | at most 12 mV | 0.334 mV (slow_cold sample 6) | 2.022 mV | 6.298 mV (fast_hot sample 12), 36 runs | extracted layout | met |
+| VBG change of the drawn bandgap from 0 to 85 C: the 33 mV that the trimmed threshold keeps of its 43 mV after quantisation, at VBG's scale | at most 12 mV | 0.488 mV (slow_cold sample 1) | 1.61 mV | 5.724 mV (slow_cold sample 9), 36 runs | extracted layout | met |
 | Input offset of the drawn comparator alone, about 3 sigma of its pair and mirror | -5 to 5 mV | -2.207 mV (fast_hot sample 9) | -0.5325 mV | 1.188 mV (slow_cold sample 4), 36 runs | extracted layout | met |
 
 ### Rows not met
 
-- AVDD33 falling threshold before trim (TRIM = 10000): 2.799 to 3.082 V against 2.813 to 2.987 V (stretch row, gates nothing).
-- Power-down current at the fast corner and 85 C: 545.2 to 545.2 nA against at most 30 nA (stretch row, gates nothing).
+- The same threshold within 0.5% of 2.90 V, the design's own centring target: 2.884 to 2.912 V against 2.8855 to 2.9145 V (stretch row, gates nothing).
 
 ## Production trim
 
-With both rails up and PD low, force AVDD33 to 2.90 V and raise TM at least 20 us after PD fell. TM holds both comparators on their falling taps. Clock TCLK at 100 kHz or slower: the first edges pass TM through a two-flop synchroniser, the next loads 10000 and the five after it decide one bit each from the MSB. TCODE is valid from the eighth edge and holds the largest code whose threshold lies at or below 2.90 V. Fuse that code into TRIM and drop TM.
+With both rails up and PD low, force AVDD33 to 2.90 V and raise TM at least 20 us after PD fell. TM holds both comparators on their falling taps. Clock TCLK at 100 kHz or slower: the first edges pass TM through a two-flop synchroniser, the next loads 10000 and the five after it decide one bit each from the MSB. While it searches, the AVDD33 divider shorts one of its trim units and reads the forced rail about 5 mV (half a trim step) high, so TCODE, valid from the eighth edge, holds the code whose threshold lies nearest 2.90 V. Fuse that code into TRIM and drop TM.
 
 ## Area
 
 | Cell | Area |
 |---|---|
-| bandgap (drawn) | 8,588 um2 |
+| bandgap (drawn) | 9,654 um2 |
 | trim_ladder (drawn) | 13,694 um2 |
 | comparator (drawn) | 1,466 um2 |
-| whole macro (estimate) | 59,762 um2 |
+| whole macro (estimate) | 61,978 um2 |
 
 The drawn cells' areas are those of their layouts. The estimate adds a second comparator and, for each cell still drawn only as a schematic, its device area (MOS gates, resistors, capacitors and npn emitters) times 2.1, the ratio of layout to device area of the three drawn cells. trim_sar's standard cells are not in it.
 
