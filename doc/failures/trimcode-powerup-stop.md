@@ -52,7 +52,7 @@ tried with the extracted drawn bandgap and without the shunt. Sample 6 of the
 trimcode bench at fast_hot still stopped at 4.7 us, during the AVDD33 ramp
 with PD high and VBG held at 0 V, at an npn13G2 unit on the na side. The
 stops in the ramp therefore do not come from the spike, and the shunt stays.
-In the sim bench at fast_hot, also without the shunt, that start-up let RSTn
-rise to 0.48 V and BOD33 fall to 0.9 V while AVDD33 sat near 1.2 V (about
-1,000 wrong points in each transient). That has not been traced, so the
-filtered start-up was not landed.
+In the sim bench at fast_hot that start-up let RSTn rise to 0.48 V and BOD33
+fall to 0.9 V while AVDD33 sat near 1.2 V (about 2,300 wrong points over the
+two transients), with the shunt and without it. That has not been traced, so
+the filtered start-up was not landed.
