@@ -376,7 +376,7 @@ the part; those parts are on the pending list.
        standby will drive it between samples too. In power-down trim_sar's
        cells and buffers now draw 0.23 nA at fast_hot, and the whole macro
        6.2 nA at fast_hot against the 30 nA goal and 0.46 nA at tt (whole
-       run at 63973b4).
+       run at 63973b4, extracted drawn core).
      - iq bench, rows power_down and power_down_fast_hot, with the gate
        netlist behind its header; standby_iq once standby is built.
    * - 35
@@ -425,8 +425,8 @@ the part; those parts are on the pending list.
        0.84 to 1.11% sigma, all 36 samples within 3% and every search 7 to
        18; one trimmed sample lay 0.7 mV outside the +-20 mV target. The
        search now ends on the nearer code, because SEARCH shorts one fine
-       unit of divider_avdd while it runs. In the whole run at 63973b4 the
-       untrimmed threshold spread 0.67 to 0.91% sigma, every search ended 10
+       unit of divider_avdd while it runs. In the whole run at 63973b4
+       (extracted drawn core) the untrimmed threshold spread 0.67 to 0.91% sigma, every search ended 10
        to 21, and every trimmed threshold lay within 15 mV of 2.90 V at 0,
        27 and 85 C.
      - trim bench at every corner with 12 samples: untrimmed_fall and

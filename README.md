@@ -134,8 +134,8 @@ part of it shared with design runs of our own, and 9.6 CPU-hours
 
 The bandgap amplifier has a 60u/4u input pair and a 3u/24u mirror, which cut
 the untrimmed spread of the bandgap from 2.47% to 0.99% sigma at tt on the
-schematic (`make spread`, doc/bandgap_spread.md). In this run the untrimmed
-threshold spread 0.67 to 0.91% sigma over the corners, every sample lay within
+schematic (`make spread`, doc/bandgap_spread.md). In this run, on the
+extracted drawn core, the untrimmed threshold spread 0.67 to 0.91% sigma over the corners, every sample lay within
 3% and every search ended between codes 10 and 21. The search ends on the code
 nearer 2.90 V, so every trimmed threshold lies within 15 mV of 2.90 V at 0, 27
 and 85 C. The npn13G2 array is the largest term left and stays at 8 + 64 units.
@@ -143,8 +143,8 @@ The larger pair needed a longer start-up hold, so wake-up takes 6.3 us at
 fast_hot and 12.1 us at slow_cold.
 
 The trim search and its buffers sleep on a switched rail, so the power-down
-current is 0.46 nA at tt and 6.2 nA at fast_hot, which meets the 30 nA stretch
-row. The untrimmed threshold without mismatch sits 0.56% low at fast_hot
+current is 0.46 nA at tt and 6.2 nA at fast_hot in the same run, which meets
+the 30 nA stretch row. The untrimmed threshold without mismatch sits 0.56% low at fast_hot
 (2.884 V), just outside the design's own 0.5% centring target: VBG itself moves
 0.96% between slow_cold and fast_hot, and the divider's finest unit is 0.19%.
 

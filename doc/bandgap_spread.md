@@ -165,8 +165,9 @@ from the second TCLK edge until the last decision, a level_up takes it to
 AVDD33, and a 5u/0.45u thick-oxide switch in divider_avdd shorts RS, one of
 the five fine units T, which now sits just above TAPF. While it is shorted,
 TAPF reads the forced rail 0.177% high at tt (5.2 mV at 2.90 V), 0.178% at
-slow_cold and 0.170% at fast_hot (the tap33_search fit of the model bench in
-the whole run below; the divider_hyst design bench reads 5.2 mV at tt). The
+slow_cold and 0.170% at fast_hot (the tap33_search fit of the model bench on
+the divider's schematic, in the whole run below; the divider_hyst design bench
+reads 5.2 mV at tt on the schematic). The
 string keeps its total, so no threshold moves outside the search: the thresh
 bench reads the untrimmed threshold without mismatch within 0.01 mV of its
 value at 4c5e3a9 at every corner.
