@@ -17,6 +17,7 @@ mismatch sample, take two thirds of the CPU time.
 | 4c5e3a9 | 84.5 min (5068 s) | 10.1 h (user 36,214 s, system 135 s) | core PASS, reed_sentry FAIL | 60u/4u bandgap pair; sim at fast_hot stopped at 12.9 us at an npn13G2 during the slow AVDD33 ramp; idle machine |
 | b71c9b5 | 82 min (4914 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
 | 63973b4 | 86 min (5175 s) | 9.6 h (user 34,470 s, system 119 s) | core PASS, reed_sentry PASS | search on the nearer code; a helper's bandgap runs (one core) and, for about 25 minutes, three runs of our own shared the machine |
+| 0c7ffff | 80 min (4781 s) | 9.6 h (user 34,556 s, system 122 s) | core PASS, reed_sentry PASS | docs only after 63973b4, clone with nothing beside it, idle machine; every figure equal to the run at 63973b4; longest trim session 704 s |
 
 Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
 clean clone with ../shared beside it and an empty HOME.
