@@ -1,5 +1,7 @@
 * trim_sar: the search controller through d_cosim, with kit buffers on every output
 * The model trim_sar_cosim is defined by the deck, which knows where the build put the library.
+* In this view an input change (a TRIM bit, TM or PD) that falls in the same
+* time step as another can be lost, so a bench changes them at least 0.2 us apart.
 * Every buffer runs from the switched rail DVDD_SW, so the wrapper draws no
 * current while that rail is off.
 

@@ -30,7 +30,9 @@ not move with temperature or process.
 Everything left of level_down runs on AVDD33 with sg13_hv devices. The leaf
 cells are xschem schematics in `xschem/`, the top level `spice/reed_sentry.spice`
 only wires them, and `rtl/trim_sar.sv` is the trim search, run in ngspice
-through d_cosim with kit buffers and in Verilator. The trim search and its
+through d_cosim with kit buffers and in Verilator. In the d_cosim view an input
+change (a TRIM bit, TM or PD) that falls in the same time step as another can
+be lost, so a bench changes them at least 0.2 us apart. The trim search and its
 buffers run from DVDD_SW, a rail that logic_header switches off in power-down
 with a thick-oxide header, while output_clamp holds the code lines, SEARCH and
 TCODE at 0 V. While the search runs, SEARCH shorts one trim unit of the AVDD33
@@ -38,7 +40,9 @@ divider, so the forced 2.90 V reads about 5 mV (half a trim step) high and the
 search ends on the code nearer 2.90 V. SW_READY keeps the search in reset until about 1 us after the rail is
 back. Without DVDD12 the PD shifter rests in power-down and resets the other
 shifters, so the AVDD33 side draws leakage only. The output drivers are skewed toward their asserted level,
-so RSTn, BOD33 and BOD12 read asserted from DVDD12 = 0 V up.
+so RSTn, BOD33 and BOD12 read asserted from DVDD12 = 0 V up, except that between
+the power-on clamp's release and AVDD33 = 1.5 V, BOD12 can read released while
+DVDD12 is low.
 
 The drawn core is the bandgap with its npn13G2 array, the trim ladder and the
 comparator, each one Magic Tcl script in `layout/`. The npn units form a
@@ -69,7 +73,7 @@ loads), and every other cell from its schematic.
 | TCLK | 1.2 V | in | search clock, 100 kHz or slower |
 | TCODE[4:0] | 1.2 V | out | search result, valid eight TCLK edges after TM rises |
 | RSTn | 1.2 V | out | low while either rail is low, PD is high or the macro is not ready |
-| BOD33, BOD12 | 1.2 V | out | high while that rail is low or the macro is not ready |
+| BOD33, BOD12 | 1.2 V | out | with AVDD33 at 1.5 V or above, high while that rail is low or the macro is not ready; below 1.5 V only RSTn is held asserted |
 
 ## Results
 

@@ -17,7 +17,7 @@ reed-sentry is a trimmed supply supervisor for IHP SG13G2. It watches the 3.3 V 
 | TCLK | 1.2 V | in | search clock, 100 kHz or slower |
 | TCODE[4:0] | 1.2 V | out | search result, valid eight TCLK edges after TM rises |
 | RSTn | 1.2 V | out | low while either rail is low, PD is high or the macro is not ready |
-| BOD33, BOD12 | 1.2 V | out | high while that rail is low or the macro is not ready |
+| BOD33, BOD12 | 1.2 V | out | with AVDD33 at 1.5 V or above, high while that rail is low or the macro is not ready; below 1.5 V only RSTn is held asserted |
 
 ## Operating conditions
 
