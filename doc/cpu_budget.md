@@ -18,9 +18,20 @@ mismatch sample, take two thirds of the CPU time.
 | b71c9b5 | 82 min (4914 s) | not taken | CI passed | the run after that session, on the CI machine; only its wall time was kept |
 | 63973b4 | 86 min (5175 s) | 9.6 h (user 34,470 s, system 119 s) | core PASS, reed_sentry PASS | search on the nearer code; a helper's bandgap runs (one core) and, for about 25 minutes, three runs of our own shared the machine |
 | 0c7ffff | 80 min (4781 s) | 9.6 h (user 34,556 s, system 122 s) | core PASS, reed_sentry PASS | docs only after 63973b4, clone with nothing beside it, idle machine; every figure equal to the run at 63973b4; longest trim session 704 s |
+| ca5e8cb | 92 min (5537 s) | 10.9 h (user 39,253 s, system 137 s) | core PASS, reed_sentry PASS | docs only after 0c7ffff, clone with ../shared beside it, no other job of ours on the machine; every figure equal to the run at 63973b4; longest trim session 824 s, longest other run 728 s (sim, slow_cold); over the 90-minute target, see below |
 
 Wall and CPU time come from /usr/bin/time around the whole `.ci/run` on a
 clean clone with ../shared beside it and an empty HOME.
+
+The run at ca5e8cb took 92 minutes, over the 90-minute target, with the same
+netlists, benches and figures as the 80-minute run at 0c7ffff. Its CPU time was
+14% higher (39,390 s against 34,678 s), and against the by-bench table below
+lowrail, wake, trimcode and detect each took 22 to 34% longer while trim took
+2% longer. No other job of ours ran during it (load average 8.1 when read at
+51 minutes), so the same work cost more CPU on the machine that time; the cause
+was not traced. Two hours stop CI, so it passed, but the margin to 90 minutes
+is gone on such a machine, and the savings named below (the thresh faults on a
+shorter bench) are the next step.
 
 ## Run time by bench
 
